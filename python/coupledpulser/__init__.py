@@ -1,0 +1,1 @@
+"""Measurement and model support for the coupledpulser macro."""

@@ -1,0 +1,84 @@
+coupledpulser handover: 4-3-5-3-4, each level held 500 ns
+.param vdd=5 vdd18=1.8
+.include ../spice/coupledpulser.spice
+.include fixture.spice
+
+vsrc5 src5 0 {vdd}
+vsrc18 src18 0 {vdd18}
+xsupplies src5 src18 r5 r4 r1 r18 rlogic 0 supplies
+vi_vdd5 r5 vdd5 0
+vi_v4 r4 v4 0
+vi_v1 r1 v1 0
+vi_vdd18 r18 vdd18 0
+
+* commands through the sequencer's output cell; edges at 300 800 1300 1800 ns
+vcmd_a cmd_a 0 pwl(0 0 800n 0 800.1n {vdd18} 1300n {vdd18} 1300.1n 0)
+vcmd_b cmd_b 0 pwl(0 0 300n 0 300.1n {vdd18} 800n {vdd18} 800.1n 0 1300n 0 1300.1n {vdd18} 1800n {vdd18} 1800.1n 0)
+xbuf_a cmd_a 0 0 rlogic rlogic sel_a sky130_fd_sc_hd__buf_2
+xbuf_b cmd_b 0 0 rlogic rlogic sel_b sky130_fd_sc_hd__buf_2
+xready ready18 0 0 rlogic rlogic ready18_n sky130_fd_sc_hd__inv_1
+
+xdut vdd18 vdd5 v4 v1 0 sel_a sel_b ready18 outa outb coupledpulser
+xload outa outb cmut
+
+.control
+save v(outa) v(outb) v(vdd5) i(vi_vdd5) v(xdut.gp5) v(xdut.gp4) v(xdut.gn1) v(xdut.gn0)
+tran 0.1n 2300n
+
+* 5 V rail charge of 3-to-5
+meas tran q35 integ i(vi_vdd5) from=790n to=1200n
+let q5_35_pc = q35 * 1e12
+print q5_35_pc
+
+* drive of each switch against the outer rail of its side: on above 0.5 V
+let on_p5 = v(vdd5) - v(xdut.gp5)
+let on_p4 = v(vdd5) - v(xdut.gp4)
+let on_n1 = v(xdut.gn1)
+let on_n0 = v(xdut.gn0)
+
+* 4-3: N0 off, then N1 on
+meas tran off_n0_43 when on_n0=0.5 fall=1 td=300n
+meas tran on_n1_43 when on_n1=0.5 rise=1 td=300n
+* 3-5: P4 and N1 off, then P5 and N0 on
+meas tran off_p4_35 when on_p4=0.5 fall=1 td=800n
+meas tran on_p5_35 when on_p5=0.5 rise=1 td=800n
+meas tran off_n1_35 when on_n1=0.5 fall=1 td=800n
+meas tran on_n0_35 when on_n0=0.5 rise=1 td=800n
+* 5-3: P5 and N0 off, then P4 and N1 on
+meas tran off_p5_53 when on_p5=0.5 fall=1 td=1300n
+meas tran on_p4_53 when on_p4=0.5 rise=1 td=1300n
+meas tran off_n0_53 when on_n0=0.5 fall=1 td=1300n
+meas tran on_n1_53 when on_n1=0.5 rise=1 td=1300n
+* 3-4: N1 off, then N0 on
+meas tran off_n1_34 when on_n1=0.5 fall=1 td=1800n
+meas tran on_n0_34 when on_n0=0.5 rise=1 td=1800n
+
+let deadtime_ns = (on_n1_43 - off_n0_43) * 1e9
+print deadtime_ns
+let deadtime_ns = (on_p5_35 - off_p4_35) * 1e9
+print deadtime_ns
+let deadtime_ns = (on_n0_35 - off_n1_35) * 1e9
+print deadtime_ns
+let deadtime_ns = (on_p4_53 - off_p5_53) * 1e9
+print deadtime_ns
+let deadtime_ns = (on_n1_53 - off_n0_53) * 1e9
+print deadtime_ns
+let deadtime_ns = (on_n0_34 - off_n1_34) * 1e9
+print deadtime_ns
+
+* on-going gates of the two sides in 3-5 and 5-3
+let side_skew_ns = abs(on_p5_35 - on_n0_35) * 1e9
+print side_skew_ns
+let side_skew_ns = abs(on_p4_53 - on_n1_53) * 1e9
+print side_skew_ns
+
+* terminal excursions past the outer rails
+let over = (v(outa) - v(vdd5)) * (v(outa) gt v(vdd5))
+let under = -v(outb) * (v(outb) lt 0)
+meas tran over_max max over from=250n to=2300n
+meas tran under_max max under from=250n to=2300n
+let outa_over_mv = over_max * 1000
+let outb_under_mv = under_max * 1000
+print outa_over_mv outb_under_mv
+.endc
+.end
