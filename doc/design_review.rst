@@ -29,8 +29,9 @@ the item stands in signoff/pending.
      - blocks supply-order freedom
      - Every PMOS sourced from vdd18 has its n-well on vdd18 (level shifter input stage, hold detector ready18
        buffer).
-     - The ramps bench prints vdd18_off_ua, held by the row vdd18_back_power in orders 2 to 4. The run with the
-       vdd5 source opened through 1 Mohm is pending.
+     - The ramps bench prints vdd18_off_ua, held by the row vdd18_back_power in orders 2 to 4. The backpower
+       bench opens the vdd5 source through 1 Mohm with vdd18 up and prints vdd5_float_mv, held by the row
+       vdd5_not_back_powered. The level shifter's own bench runs at ss_cold with vdd18 at 1.62 V.
    * - In 5-to-3 one level shifter took its fast edge and the other its slow one. The 2.5 ns skew left one side
        open while the other moved, dragging the open terminal past a rail.
      - blocks transition_time, risks latch-up
@@ -55,6 +56,7 @@ the item stands in signoff/pending.
      - risks every binding row once drawn
      - Once the stage is drawn, its layout key goes into the models configuration, so every binding row there is
        simulated with the extracted stage inside the analog top, at the same limits, corners and samples. The
-       stage's analog configuration keeps one row of its own. The rail-charge margin at ff is kept above 2 pC
-       on the schematic.
-     - Not built yet. The layout of the stage is pending.
+       stage's analog configuration keeps one row of its own. Until then the schematic keeps more than the
+       1.65 pC of margin at ff (79.8 pC worst, at ff_hot with mismatch, in the first whole signoff run of
+       2026-12-22).
+     - Not built yet. The layout of the stage and the binding rows on the extracted core are pending.

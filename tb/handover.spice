@@ -21,6 +21,9 @@ xready ready18 0 0 rlogic rlogic ready18_n sky130_fd_sc_hd__inv_1
 xdut vdd18 vdd5 v4 v1 0 sel_a sel_b ready18 outa outb coupledpulser
 xload outa outb cmut
 
+* park state as the starting guess, since one ff_cold sample fails every dc stepping without it
+.nodeset v(outa)={0.8*vdd} v(outb)=0 v(xdut.gp5)={vdd} v(xdut.gp4)=0 v(xdut.gn1)=0 v(xdut.gn0)={vdd}
+
 .control
 save v(outa) v(outb) v(vdd5) i(vi_vdd5) v(xdut.gp5) v(xdut.gp4) v(xdut.gn1) v(xdut.gn0)
 tran 0.1n 2300n

@@ -114,5 +114,12 @@ meas tran vgs_max_p5 max vgs_p5 from=250n to=2700n
 meas tran vgs_max_p4 max vgs_p4 from=250n to=2700n
 meas tran vgs_max_n1 max vgs_n1 from=250n to=2700n
 meas tran vgs_max_n0 max vgs_n0 from=250n to=2700n
+
+* time any switch spends above the 5.5 v gate rating
+* a switch held on from a 5.5 v rail sits at the rating itself, so only 50 mV past it counts
+let vgs_over = ((vgs_p5 gt 5.55) + (vgs_p4 gt 5.55) + (vgs_n1 gt 5.55) + (vgs_n0 gt 5.55)) gt 0
+meas tran vgs_over_s integ vgs_over from=250n to=2700n
+let vgs_over_ns = vgs_over_s * 1e9
+print vgs_over_ns
 .endc
 .end
