@@ -84,22 +84,23 @@ def test_truncated_rawfile_is_refused(tmp_path, binary):
         rawfile.read(path)
 
 
-def test_cut_rawfile_is_refused(tmp_path):
+def short_run(path):
     vectors, _ = rawcases.transitions_run([4, 5], {"45": 1e-12})
-    path = tmp_path / "cut.raw"
     rawcases.write(path, vectors)
-    data = path.read_bytes()
+    return path.read_bytes()
+
+
+def test_cut_rawfile_is_refused(tmp_path):
+    path = tmp_path / "cut.raw"
+    data = short_run(path)
     path.write_bytes(data[: len(data) - 1000])
     with pytest.raises(rawfile.RawFileError, match="truncated"):
         rawfile.read(path)
 
 
 def test_garbled_header_is_refused(tmp_path):
-    vectors, _ = rawcases.transitions_run([4, 5], {"45": 1e-12})
     path = tmp_path / "garbled.raw"
-    rawcases.write(path, vectors)
-    data = path.read_bytes().replace(b"No. Points:", b"No. Pts", 1)
-    path.write_bytes(data)
+    path.write_bytes(short_run(path).replace(b"No. Points:", b"No. Pts", 1))
     with pytest.raises(rawfile.RawFileError):
         rawfile.read(path)
 
