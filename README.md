@@ -28,7 +28,42 @@ off.
 
 ## Results
 
-RESULTS_TABLE
+The table is signoff's spec/table.md from the CI run of commit f5b17f6 on a clean clone, 2026-12-22, at the five
+corners of the locked limits with fixed-seed mismatch where a row asks for it. Every figure is of the schematic: the
+specification sets the binding rows on the extracted core, and the stage is not drawn yet, so those rows stand in
+signoff/pending (layout, binding_rows_extracted). The first two rows are the burst at the typical corner and the
+burst at every corner. Rows marked not measured have no bench yet and are on the pending list.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| symbol holds of the standard burst that reach their level, sequencer and transistors together | at least 9 | 9 |  | tt | 9 | 9 | met on the schematic |
+| symbol holds of the standard burst that reach their level, sequencer and transistors together | at least 9 | 9 |  | tt | 9 | 9 | met on the schematic |
+| each of the six transitions, 10 to 90% of the differential step, into the bench load | at most 8 | 5.625 | ns | ss_hot | 2.8627 | 5.625 | met on the schematic |
+| each of the six transitions, 10 to 90%, at the typical corner | at most 5 | 4.5764 | ns | tt | 3.3733 | 4.5764 | met on the schematic (stretch) |
+| differential output against its rail difference, 200 ns after each of the six edges | at most 15 | 0.63137 | mV | ss_hot | 0.18441 | 0.63137 | met on the schematic |
+| charge drawn from the 5 V rail by the 3-to-5 transition, from 10 ns before the command to 400 ns after | at most 82.5 | 79.767 | pC | ff_hot sample 9 | 64.733 | 79.767 | met on the schematic |
+| at each of the four switch handovers, the off-going switch is off before the on-going one turns on; a PMOS counts as on with its gate below vdd5 - 0.5 V, an NMOS with its gate above 0.5 V | at least 0 | 0.4681 | ns | ff_cold sample 9 | 0.4681 | 1.284 | met on the schematic |
+| energy of N = [2,1,0,1,0,1] over transitions 3-4, 4-5, 3-5, 4-3, 5-4, 5-3 in 100 us, plus awake quiescent power; the sequencer is reported apart | at most 10 | 2.423 | uW | tt | 2.423 | 2.423 | met on the schematic |
+| power-down pin release to the 90% point of the first commanded transition | at most 100 | 39.035 | ns | ss_hot | 36.214 | 39.035 | met on the schematic |
+| differential output against 0.8 of the 5 V rail through sleep and wake, up to the first commanded edge | at most 50 | 2.7592e-05 | mV | ff_cold | 2.4408e-05 | 2.7592e-05 | met on the schematic |
+| differential output against 0.8 of the 5 V rail through ramps of either supply, one order of supplies a run, wherever the 5 V rail is above 3 V | at most 50 | 6.0887 | mV | ff_hot ramp_order=1 | 4.7496 | 6.0887 | met on the schematic |
+| largest distance of a switch gate from the rail that it is driven to, as a share of the 5 V rail, wherever that rail is above 3 V | at most 10 | 0.014101 | % | ff_hot ramp_order=1 | 0.010457 | 0.014101 | met on the schematic |
+| sum of the mean currents of all four rails of the analog macro, asleep | at most 200 | 83.453 | nA | ff_hot | 83.453 | 83.453 | met on the schematic |
+| 5 V rail current of the hold detector, with the 1.8 V rail present and absent | at most 500 | 76.951 | nA | ff_hot | 27.089 | 76.951 | met on the schematic |
+| 5 V rail level at which the self-biased detector has parked the gates, rail rising in 1 us and in 100 us with 1.8 V absent | at most 3 | 0.86896 | V | tt | 0.56011 | 0.86896 | met on the schematic |
+| energy of the N sequence from the Verilog-A model against the transistors, at each corner | at most 10 |  | % |  |  |  | not measured |
+| mismatches of the self-checking sequencer bench against its reference model | at most 0 |  |  |  |  |  | not measured |
+| sequencer outputs that are unknown after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
+| worst setup slack of the routed sequencer at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack of the routed sequencer at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| violations left by the router | at most 0 |  |  |  |  |  | not measured |
+| on-going gates of the two sides crossing their on-thresholds in 3-to-5 and 5-to-3 | at most 0.2 | 0.077 | ns | ff_hot sample 8 | 0.002 | 0.077 | met on the schematic |
+| outa above the 5 V rail in any transition, so that no drain junction conducts | at most 300 | 195.41 | mV | tt | 140.93 | 195.41 | met on the schematic |
+| outb below ground in any transition, so that no drain junction conducts | at most 300 | 208.67 | mV | ff_hot | 157.72 | 208.67 | met on the schematic |
+| outa above the 5 V rail through both-side moves, with mismatch | at most 300 | 192.72 | mV | tt sample 10 | 128.18 | 192.72 | met on the schematic |
+| outb below ground through both-side moves, with mismatch | at most 300 | 63.632 | mV | ss_cold sample 8 | 56.098 | 63.632 | met on the schematic |
+| vdd18 current while the 5 V rail is below 0.5 V, in the orders where vdd18 is up then | at most 1 | 0.77451 | uA | ff_cold ramp_order=3 | 0.0050774 | 0.77451 | met on the schematic |
+| the 5 V rail, left open through 1 Mohm, with vdd18 up | at most 100 | 55.39 | mV | ff_hot | 7.0273 | 55.39 | met on the schematic |
 
 ## Pins
 
@@ -108,7 +143,8 @@ ss_cold -j 1`, measured on this machine on 2026-12-22.
 
 lvlshift_unit and stage_unit judge no row and are run by hand while a block is worked on.
 
-CI_TIME
+The whole CI run of commit f5b17f6 on a clean clone took 26 min on 8 cores on 2026-12-22, against the plan's budget
+of 30 minutes.
 
 ## Documents
 
