@@ -54,9 +54,83 @@ the item stands in signoff/pending.
        stage's own configuration could not repeat them within its CPU budget. Drawn gates, straps and drains add
        about 1.65 pC to the 3-to-5 charge at ff.
      - risks every binding row once drawn
-     - Once the stage is drawn, its layout key goes into the models configuration, so every binding row there is
-       simulated with the extracted stage inside the analog top, at the same limits, corners and samples. The
-       stage's analog configuration keeps one row of its own. Until then the schematic keeps more than the
-       1.65 pC of margin at ff (79.8 pC worst, at ff_hot with mismatch, in the first whole signoff run of
-       2026-12-22).
-     - Not built yet. The layout of the stage and the binding rows on the extracted core are pending.
+     - The stage's layout key is in the models configuration, so every bench there simulates the extracted stage
+       inside the analog top, at the same limits, corners and samples. The estimated wire loads of the gate nets,
+       outa and outb have left the analog top. The stage's analog configuration keeps one row of its own.
+     - Every row of signoff/coupledpulser.toml, and the stage's own configuration with drc, lvs and
+       stage_transition_time.
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit was reviewed as netlists and waveforms, with a few short runs of its benches. A second
+review of the plan and the next pieces of work followed, hunting faults at limits, mode changes and budgets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Hold detector with 10 mismatch samples at ss_hot and ff_hot: release_v spread from 1.27 to 1.62 V, so a
+       part at the lowest logic supply might never leave hold. The bias current spread from 23 to 144 nA.
+     - blocks wake at low vdd18
+     - The threshold is set by ratios of one long NMOS unit (sense stack, nbias diode and degeneration), so the
+       loop current and mobility cancel. Mirror units are four long PMOS in series, and the loop gain is 0.4.
+       Notes: Hold detector thresholds against mismatch, Hold detector loop gain.
+     - Rows hold_release_level (at most 1.5 V), hold_release_floor (at least 1.25 V), hold_assert_level (at
+       least 1.0 V), hold_hysteresis and hold_detector_current_mismatch, each with 10 samples at five corners.
+   * - Dead time was measured in 4-3, 3-5, 5-3 and 3-4 only, and nothing held 4-5 and 5-4.
+     - risks no_overlap
+     - A short bench (tb/deadtime.spice, 25 ns holds) measures all eight handovers of the six transitions.
+     - Row deadtime_all_transitions with 10 samples at five corners.
+   * - Sleep current was judged without mismatch, while the hold detector alone reached 144 nA in one ff_hot
+       sample.
+     - risks sleep_current
+     - None needed after the hold detector repair.
+     - Row sleep_current_mismatch with 10 samples at ff_hot.
+   * - ready18 rose at vdd5 = 3.0 to 3.6 V, well below the 5 V rail's 4.5 V minimum.
+     - degrades power-up
+     - The vdd5 level comparison of the hold detector is set near 3.8 V.
+     - Row ready_level (at most 4.2 V) with 10 samples at five corners.
+   * - The planned start-up fault could not fail hold_detector_startup, because park_v is reached through the
+       passive kick path with the loop dead, and a failed measure voided the run.
+     - blocks the start-up fault
+     - The holddet bench prints loop_v5, the 5 V rail level at which the loop current reaches half its final
+       value, and every figure has a sentinel instead of a measure that can fail.
+     - Row hold_detector_loop with 10 samples at five corners, and the planted fault holddet_kick_open, which
+       prints loop_v5 = 99 at every corner.
+   * - A make path that skips its confirmation cannot move model_energy, since a short overlap costs a few pJ
+       against 232 pJ.
+     - blocks the model fault
+     - The model fault draws extra energy at 5 V outside the fitted terms. The skipped confirmation is aimed at
+       the dead-time row.
+     - Not built yet. Both faults come with the model and stand in signoff/pending.
+   * - Sampled dead times, detector rows, the extracted stage, the model, the flow and five faults would take CI
+       to 47 to 59 minutes.
+     - risks the CI target
+     - Every sampled row sits on a short bench. The handover bench runs 1.1 us instead of 2.3 us, and the dead
+       times of all six transitions come from a 175 ns bench.
+     - The CI time and each bench's share, recorded in the README after each landing.
+   * - The crossings omitted slow and cold at 5.5 V with 1.62 V, the level shifter's weakest point.
+     - risks wake and skew at a legal point
+     - Added to the crossings.
+     - The crossings runs (Crossing corners).
+   * - Raising ready18 towards 4 V puts the slow corners near their own 4.5 V rail.
+     - risks wake at the slow corners
+     - Aimed at about 3.8 V.
+     - Row ready_level, at most 4.2 V in every sample.
+   * - With the extracted stage and no estimated load on outa and outb, the channel charge of the last switch to
+       break in 5-to-3 lifted the floating pair, and outa rose 293 mV above the 5 V rail at tt with mismatch and
+       370 mV at ss_cold with the rail at 5.5 V.
+     - risks the drain junctions
+     - A 1 pF MOS capacitor from outb to v4 holds the pair without drawing charge from the 5 V rail, and the N1
+       driver makes after P4. Note: Stage output excursion in both-side moves.
+     - Rows outa_excursion, outb_excursion and their handover versions with 10 samples, and the crossings runs.
+   * - The hold detector's bias loop had a start-up row but no stability run.
+     - risks the hold detector
+     - A 10 ns step of the 5 V rail between 4.5 and 5.5 V, each way. Note: Hold detector bias loop stability.
+     - Rows hold_detector_settling (at most 50 us) and hold_detector_ringing (at most 0.1%) on the holddet_step
+       bench at five corners.

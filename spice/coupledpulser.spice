@@ -12,13 +12,8 @@ xdriver drive_a drive_b pre_p5 pre_p4 pre_n1 pre_n0 vdd5 vss gatedrv
 xstage pre_p5 pre_p4 pre_n1 pre_n0 gp5 gp4 gn1 gn0 outa outb vdd5 v4 v1 vss stage
 xhold vdd18 hold ready18 vdd5 vss holddet
 
-* estimated wire loads, until the stage is drawn
-cwire_gp5 gp5 vss 30f
-cwire_gp4 gp4 vss 30f
-cwire_gn1 gn1 vss 30f
-cwire_gn0 gn0 vss 30f
-cwire_outa outa vss 0.3p
-cwire_outb outb vss 0.3p
+* estimated wire loads between the blocks
+* the gate nets, outa and outb are wired inside the drawn stage, whose extraction carries them
 cwire_hold hold vss 10f
 cwire_drive_a drive_a vss 10f
 cwire_drive_b drive_b vss 10f

@@ -33,24 +33,72 @@ cready ready18 0 5f
 
 .control
 set num_threads=1
-let half5 = rail5/2
-let half18 = rail18/2
 
+* the loop current is the drain current of the top unit of the nbias branch, which carries nothing
+* unless the bias loop itself runs
 save vdd5 vdd18 hold ready18 out_a outb_a out_b outb_b vsense5#branch vsense18#branch
+save @m.xdut.xpnbias1.msky130_fd_pr__pfet_g5v0d10v5[id]
 tran 20n 1000u 0 0.2u
+let loop = abs(@m.xdut.xpnbias1.msky130_fd_pr__pfet_g5v0d10v5[id])
 
-* quiescent current from the transient, rails settled
-meas tran i5_absent avg i(vsense5) from=40u to=80u
+* every figure comes from averages over fixed windows and from extremes of masked vectors, never
+* from a crossing search, so a detector that misbehaves still prints; sentinels fail their rows
+
+* quiescent current from the transient, rails settled (vdd18 absent after the 100 us ramp)
 meas tran i5_present avg i(vsense5) from=320u to=360u
+meas tran i5_absent avg i(vsense5) from=760u to=780u
 meas tran i18_off avg i(vsense18) from=820u to=840u
+meas tran loop_fast_end avg loop from=60u to=80u
+meas tran loop_slow_end avg loop from=760u to=780u
+meas tran hold_rise_end find v(hold) at=359u
+meas tran vdd5_rise_end find v(vdd5) at=359u
+meas tran ready_end find v(ready18) at=999u
+meas tran vdd18_ready_end find v(vdd18) at=999u
+let high_hold = v(hold) gt 0.5*v(vdd5)
+let low_ready = v(ready18) lt 0.5*v(vdd18)
 
-* thresholds on the slow vdd18 ramps and the vdd5 ramp under vdd18
-meas tran t_release when v(hold)=$&half5 fall=1 td=80u
-meas tran t_assert when v(hold)=$&half5 rise=1 td=360u
-meas tran t_ready when v(ready18)=$&half18 rise=1 td=840u
-meas tran release_v find v(vdd18) at=t_release
-meas tran assert_v find v(vdd18) at=t_assert
-meas tran ready_v5 find v(vdd5) at=t_ready
+* release: vdd18 at the last instant of the rising ramp with hold still high, 9.9 if hold never fell
+let rise_window = (time gt 80u) * (time lt 360u)
+let release_v = vecmax(rise_window*high_hold*v(vdd18))
+if hold_rise_end gt 0.5*vdd5_rise_end
+  let release_v = 9.9
+end
+
+* assert: vdd18 at the first instant of the falling ramp with hold high again, -9.9 if it never rose
+let fall_window = (time gt 360u) * (time lt 600u)
+let assert_v = vecmax(fall_window*high_hold*v(vdd18))
+let asserted = vecmax(fall_window*high_hold)
+if asserted lt 0.5
+  let assert_v = -9.9
+end
+
+* hysteresis, -999 mV if either edge is missing
+let hysteresis_mv = (release_v - assert_v)*1000
+if release_v gt 9 or asserted lt 0.5
+  let hysteresis_mv = -999
+end
+
+* ready: vdd5 at the last instant of its ramp with ready18 still low, 9.9 if ready18 never rose
+let ready_window = (time gt 840u) * (time lt 1000u)
+let ready_v5 = vecmax(ready_window*low_ready*v(vdd5))
+if ready_end lt 0.5*vdd18_ready_end
+  let ready_v5 = 9.9
+end
+
+* loop: vdd5 at the first instant of each ramp with the loop current at half its settled value;
+* 99 if it never gets there, or if the settled current is below 2 nA, which is leakage, not the loop
+let fast_window = (time gt 1u) * (time lt 80u)
+let fast_on = fast_window * (loop ge 0.5*loop_fast_end)
+let loop_fast = vecmin(fast_on*v(vdd5) + 99*(1 - fast_on))
+if loop_fast_end lt 2n
+  let loop_fast = 99
+end
+let slow_window = (time gt 620u) * (time lt 780u)
+let slow_on = slow_window * (loop ge 0.5*loop_slow_end)
+let loop_slow = vecmin(slow_on*v(vdd5) + 99*(1 - slow_on))
+if loop_slow_end lt 2n
+  let loop_slow = 99
+end
 
 * parked: hold within 10% of vdd5, both shifters with out low and outb high
 * the figure is vdd5 at the last instant of the window that was not parked, so a later dropout shows
@@ -58,17 +106,22 @@ let loose_hold = v(hold) lt 0.9*v(vdd5)
 let loose_out = (v(out_a) gt 0.1*v(vdd5)) + (v(out_b) gt 0.1*v(vdd5))
 let loose_outb = (v(outb_a) lt 0.9*v(vdd5)) + (v(outb_b) lt 0.9*v(vdd5))
 let loose = (loose_hold + loose_out + loose_outb) gt 0
-let fast_window = (time gt 1u) * (time lt 80u)
-let slow_window = (time gt 620u) * (time lt 780u)
+let park_fast_window = (time gt 1u) * (time lt 80u)
+let park_slow_window = (time gt 620u) * (time lt 780u)
 
+print release_v assert_v hysteresis_mv ready_v5
 let supply_na = i5_absent*1e9
 print supply_na
 let supply_na = i5_present*1e9
 print supply_na
-let park_v = vecmax(loose*fast_window*v(vdd5))
+let park_v = vecmax(loose*park_fast_window*v(vdd5))
 print park_v
-let park_v = vecmax(loose*slow_window*v(vdd5))
+let park_v = vecmax(loose*park_slow_window*v(vdd5))
 print park_v
+let loop_v5 = loop_fast
+print loop_v5
+let loop_v5 = loop_slow
+print loop_v5
 let vdd18_na = i18_off*1e9
 print vdd18_na
 .endc

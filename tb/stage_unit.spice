@@ -36,16 +36,10 @@ XPB2 b cmdb_n vdd5r vdd5r sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74
 XNB2 b cmdb_n 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * blocks
+* the drawn stage's own configuration lists no gate driver, so the deck includes its schematic
+.include ../spice/gatedrv.spice
 Xdrv a b pre_p5 pre_p4 pre_n1 pre_n0 vdd5 0 gatedrv
 Xstage pre_p5 pre_p4 pre_n1 pre_n0 gp5 gp4 gn1 gn0 outa outb vdd5 v4 v1 0 stage
-
-* wire load estimates
-Cwp5 gp5 0 30f
-Cwp4 gp4 0 30f
-Cwn1 gn1 0 30f
-Cwn0 gn0 0 30f
-Cwa outa 0 0.3p
-Cwb outb 0 0.3p
 
 * element
 Cel outa outb 30p
@@ -88,6 +82,9 @@ while k < 6
   meas tran vto find vd at=tend
   let v10 = vfrom + 0.1*(vto - vfrom)
   let v90 = vfrom + 0.9*(vto - vfrom)
+  * a crossing that is never found keeps these, and the edge reads hundreds of ns or more
+  let t10 = 0
+  let t90 = 1
   meas tran t10 when vd=v10 td=te cross=1
   meas tran t90 when vd=v90 td=te cross=1
   let rise[k] = (t90 - t10)*1e9
@@ -114,21 +111,39 @@ while k < 6
 end
 
 * dead times, judged against the outer rail of each side
+* a missing crossing leaves off at 1 s and on at 0 (pmos) or -1 s (nmos),
+* so its dead time reads negative and its skew hundreds of ns or more
+let off4a = 1
 meas tran off4a when v(gp4)=vthp rise=1 td=200n
+let on5a = 0
 meas tran on5a when v(gp5)=vthp fall=1 td=200n
+let off4b = 1
 meas tran off4b when v(gp4)=vthp rise=1 td=1400n
+let on5b = 0
 meas tran on5b when v(gp5)=vthp fall=1 td=1400n
+let off5a = 1
 meas tran off5a when v(gp5)=vthp rise=1 td=600n
+let on4a = 0
 meas tran on4a when v(gp4)=vthp fall=1 td=600n
+let off5b = 1
 meas tran off5b when v(gp5)=vthp rise=1 td=1800n
+let on4b = 0
 meas tran on4b when v(gp4)=vthp fall=1 td=1800n
+let off1a = 1
 meas tran off1a when v(gn1)=vthn fall=1 td=1400n
+let on0a = -1
 meas tran on0a when v(gn0)=vthn rise=1 td=1400n
+let off1b = 1
 meas tran off1b when v(gn1)=vthn fall=1 td=2200n
+let on0b = -1
 meas tran on0b when v(gn0)=vthn rise=1 td=2200n
+let off0a = 1
 meas tran off0a when v(gn0)=vthn fall=1 td=1000n
+let on1a = -1
 meas tran on1a when v(gn1)=vthn rise=1 td=1000n
+let off0b = 1
 meas tran off0b when v(gn0)=vthn fall=1 td=1800n
+let on1b = -1
 meas tran on1b when v(gn1)=vthn rise=1 td=1800n
 let dp45 = (on5a - off4a)*1e9
 let dp45b = (on5b - off4b)*1e9
@@ -166,6 +181,12 @@ echo "tr_43_ns = $&tr_43_ns"
 echo "tr_35_ns = $&tr_35_ns"
 echo "tr_53_ns = $&tr_53_ns"
 echo "tr_34_ns = $&tr_34_ns"
+echo "transition_ns = $&tr_45_ns"
+echo "transition_ns = $&tr_54_ns"
+echo "transition_ns = $&tr_43_ns"
+echo "transition_ns = $&tr_35_ns"
+echo "transition_ns = $&tr_53_ns"
+echo "transition_ns = $&tr_34_ns"
 echo "settle_mv = $&settle_mv"
 echo "q5_35_pc = $&q5_35_pc"
 echo "dead_p45_ns = $&dp45 $&dp45b"
