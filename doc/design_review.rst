@@ -19,11 +19,14 @@ the item stands in signoff/pending.
      - blocks model_energy
      - Each gate becomes an internal node with C_g to vss, charged from vdd5 and discharged to vss through smooth
        driver conductances.
-     - Not built yet. The model, its 4-5-4 no-load gate-charge test and the model bench are pending.
+     - tests/test_model.py runs the compiled model through 4-5-4 with no load and requires (C_gP4 + C_gP5) V
+       from vdd5. The model bench prints energy_error_pct at five corners for the row model_energy (Verilog-A
+       model).
    * - Four supply orders in one ramps run with the 80 MHz clock under d_cosim took 24 to 48 minutes a run.
      - risks the ramp rows and the CI target
      - One order a run (ramp_order 1 to 4), 2 us ramps, clock stopped while pd is high.
-     - The ramps bench. Its CPU time at tt is in the bench table of the README.
+     - The ramps bench. Its CPU time at ss_cold is in the bench table of the README. The 100 us ramps are a make
+       target (Long supply ramps).
    * - The 1.8 V input PMOS of the level shifter had its n-well on vdd5, so vdd18 up before vdd5 forward biased
        its source junction and back-powered vdd5.
      - blocks supply-order freedom
@@ -43,8 +46,9 @@ the item stands in signoff/pending.
        real overlap in 5-to-4.
      - blocks no_overlap as written
      - A PMOS counts as on with its gate below vdd5 - 0.5 V and an NMOS with its gate above 0.5 V.
-     - The handover bench prints deadtime_ns by that rule for the locked row no_overlap. The planted
-       non-overlap fault is pending.
+     - The handover bench prints deadtime_ns by that rule for the locked row no_overlap. The planted fault
+       gatedrv_confirm_skipped makes P5 without confirmation and turns deadtime_ns negative on the dead-time
+       bench (row deadtime_all_transitions).
    * - In 5-to-4 the discharge returns through N0, so outb dips below ground and N0's Vgs can pass 5.5 V.
      - risks the gate rating and the drain junction
      - N0 is sized against P4 so that the dip stays within 0.3 V.
@@ -107,7 +111,8 @@ review of the plan and the next pieces of work followed, hunting faults at limit
      - blocks the model fault
      - The model fault draws extra energy at 5 V outside the fitted terms. The skipped confirmation is aimed at
        the dead-time row.
-     - Not built yet. Both faults come with the model and stand in signoff/pending.
+     - The planted fault lvlshift_cross_diode turns a level shifter's cross-coupled PMOS into a diode, which
+       fails model_energy, and gatedrv_confirm_skipped fails deadtime_all_transitions.
    * - Sampled dead times, detector rows, the extracted stage, the model, the flow and five faults would take CI
        to 47 to 59 minutes.
      - risks the CI target
@@ -121,7 +126,7 @@ review of the plan and the next pieces of work followed, hunting faults at limit
    * - Raising ready18 towards 4 V puts the slow corners near their own 4.5 V rail.
      - risks wake at the slow corners
      - Aimed at about 3.8 V.
-     - Row ready_level, at most 4.2 V in every sample.
+     - Row ready_level, at most 4.2 V in every sample, and its spread stated in the datasheet.
    * - With the extracted stage and no estimated load on outa and outb, the channel charge of the last switch to
        break in 5-to-3 lifted the floating pair, and outa rose 293 mV above the 5 V rail at tt with mismatch and
        370 mV at ss_cold with the rail at 5.5 V.

@@ -37,7 +37,7 @@ module coupledpulser_seq (
         SYM_ZERO:  {sel_a, sel_b} <= 2'b00;
         SYM_MINUS: {sel_a, sel_b} <= 2'b01;
         default: begin
-          // reserved code: park and flag until the next power-down
+          // reserved code: park and flag until the next reset
           {sel_a, sel_b} <= 2'b00;
           sym_err <= 1'b1;
         end

@@ -30,6 +30,8 @@ xload outa outb cmut
 .control
 save v(outa) v(outb) v(vdd5) v(vdd18) i(vi_vdd18) v(xdut.gp5) v(xdut.gp4) v(xdut.gn1) v(xdut.gn0)
 tran 1n 13.5u 0 200p
+set filetype=binary
+write ramps.raw v(outa) v(outb) v(vdd5) v(vdd18)
 
 * wherever the 5 V rail is above 3 V
 let up5 = v(vdd5) gt 3

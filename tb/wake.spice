@@ -24,6 +24,8 @@ xload outa outb cmut
 .control
 save v(outa) v(outb) v(vdd5) v(vdd18) v(sel_a) v(pd)
 tran 0.1n 2300n
+set filetype=binary
+write wake.raw v(outa) v(outb) v(vdd5) v(vdd18) v(sel_a) v(pd)
 
 let diff = v(outa) - v(outb)
 meas tran l5 find v(vdd5) at=2000n
