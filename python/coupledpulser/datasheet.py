@@ -74,7 +74,7 @@ def figures(log):
 
 
 def limits(config):
-    """{row: (min, max, unit, corners)} from a configuration and the files that it includes."""
+    """{row: (min, max, unit)} from a configuration and the files that it includes."""
     rows = {}
     pending = [Path(config)]
     while pending:
@@ -82,7 +82,7 @@ def limits(config):
         if include := data.get("include"):
             pending.extend(Path(name) for name in ([include] if isinstance(include, str) else include))
         for row in data.get("spec", []):
-            rows[row["name"]] = (row.get("min"), row.get("max"), row.get("unit", ""), row.get("stretch", False))
+            rows[row["name"]] = (row.get("min"), row.get("max"), row.get("unit", ""))
     return rows
 
 
@@ -126,7 +126,7 @@ def characteristics(run, config):
     bounds = limits(config)
     body = []
     for name, parameter, source in ROWS:
-        low, high, unit, _ = bounds[name]
+        low, high, unit = bounds[name]
         limit = " to ".join(filter(None, (f"at least {number(low)}" if low is not None else "",
                                            f"at most {number(high)}" if high is not None else "")))
         corners = found.get(name)

@@ -74,12 +74,18 @@ def level_at(plot, moment, rail):
     return level
 
 
-def transition_energies(plot):
-    """{"34": joules, ...} for every transition in the run, and the quiescent power in watts."""
+def command_edges(plot):
+    """Moments of the sel_a and sel_b edges, merged where both sides move together."""
     time = plot["time"]
     threshold = float(np.max(plot["v(vdd18)"])) / 2
     edges = sorted(crossings(time, plot["v(sel_a)"], threshold) + crossings(time, plot["v(sel_b)"], threshold))
-    edges = [moment for index, moment in enumerate(edges) if index == 0 or moment - edges[index - 1] > 1e-9]
+    return [moment for index, moment in enumerate(edges) if index == 0 or moment - edges[index - 1] > 1e-9]
+
+
+def transition_energies(plot):
+    """{"34": joules, ...} for every transition in the run, and the quiescent power in watts."""
+    time = plot["time"]
+    edges = command_edges(plot)
     if not edges:
         raise MeasurementError("the run has no command edge")
     power = rail_power(plot)

@@ -256,7 +256,7 @@ def printed(params):
     return lines
 
 
-def prepare(folder, header, netlist):
+def prepare(folder, netlist):
     kit_cells(folder)
     return [Path(netlist), analog_top(folder)]
 
@@ -294,7 +294,7 @@ def bench():
         raise SimulationError(f"{OSDI} is missing; run make osdi")
     if Path(header) != folder / "header.spice":
         (folder / "header.spice").write_text(Path(header).read_text())
-    cells = prepare(folder, header, netlist)
+    cells = prepare(folder, netlist)
     params, chain_quiescent = fit(folder, header, netlist)
     (folder / "model_params.json").write_text(json.dumps(params, indent=1) + "\n")
 
@@ -342,10 +342,15 @@ def window_energy(plot, start, stop):
     return energy.integral(time, power, start, stop) - quiescent * (stop - start), quiescent
 
 
-def loaded(fit):
+def loaded(fit, out):
+    """The fitted parameters of a model bench run, with its header and kit cells copied into out."""
     fit = Path(fit).resolve()
     params = json.loads((fit / "model_params.json").read_text())
-    return fit, params
+    out = Path(out).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    for name in ("header.spice", "kit.spice"):
+        (out / name).write_text((fit / name).read_text())
+    return fit, params, out
 
 
 def coefficients(folder, params):
@@ -364,11 +369,7 @@ def transistor_coefficients(post_log):
 
 
 def burst(fit, out):
-    fit, params = loaded(fit)
-    out = Path(out).resolve()
-    out.mkdir(parents=True, exist_ok=True)
-    for name in ("header.spice", "kit.spice"):
-        (out / name).write_text((fit / name).read_text())
+    fit, params, out = loaded(fit, out)
     levels = [4] + [SYMBOL_LEVELS[symbol] for symbol in BURST] + [4]
     holds = [SYMBOL] * len(BURST) + [HOLD]
     plot = run(sequence_deck(levels, "burst_model", out, params, hold=holds), "burst_model", out)
@@ -386,11 +387,7 @@ def burst(fit, out):
 
 
 def sweep(fit, post_log, out, png):
-    fit, params = loaded(fit)
-    out = Path(out).resolve()
-    out.mkdir(parents=True, exist_ok=True)
-    for name in ("header.spice", "kit.spice"):
-        (out / name).write_text((fit / name).read_text())
+    fit, params, out = loaded(fit, out)
     cells = [fit / "cells.spice", fit / "top.spice"]
     model_energies, model_quiescent = coefficients(out, params)
     transistor_energies, transistor_quiescent = transistor_coefficients(post_log)

@@ -50,20 +50,11 @@ def burst(raws, png, netlist=NETLIST):
     figure.savefig(png, dpi=110)
 
 
-def command_edges(plot):
-    """Moments of the sel_a and sel_b edges, in seconds, merged where both sides move together."""
-    time = plot["time"]
-    threshold = float(np.max(plot["v(vdd18)"])) / 2
-    edges = sorted(energy.crossings(time, plot["v(sel_a)"], threshold)
-                   + energy.crossings(time, plot["v(sel_b)"], threshold))
-    return [moment for index, moment in enumerate(edges) if index == 0 or moment - edges[index - 1] > 1e-9]
-
-
 def transitions(raws, png, netlist=NETLIST):
     before, after = 3e-9, 17e-9
     runs = [(label(raw), rawfile.read(raw)) for raw in raws]
     first = runs[0][1]
-    edges = command_edges(first)
+    edges = energy.command_edges(first)
     ends = [moment - energy.LEAD for moment in edges] + [float(first["time"][-1])]
     levels = [energy.level_at(first, moment, first["v(vdd5)"]) for moment in ends]
     figure, axes = plt.subplots(2, 3, figsize=(8, 4.6), sharey=True)
