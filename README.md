@@ -174,7 +174,7 @@ signoff/stage.toml.
 
 The whole CI run of commit 488c0bd on a clean clone took 20 min on 8 cores on 2026-12-22: signoff reported 915 s
 for the rows of the models configuration and 255 s for its four planted faults, and the stage's configuration took
-about 1 min, against the plan's budget of 30 minutes. The CI run of commit 95601f4, which changes only Python helpers that the figures above do not depend on, took 18 min and
+about 1 min, against the plan's budget of 30 minutes. The CI run of commit 95601f4, which only moves shared Python helpers and left every figure as it was, took 18 min and
 ended in SIGNOFF PASS on both configurations. The CI run of commit 4aab0ab, before the model, the sequencer
 benches and three of the faults, took 15 min.
 
