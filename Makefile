@@ -1,6 +1,7 @@
 CONFIG := signoff/coupledpulser.toml
 COSIM := build/cosim/coupledpulser_seq.vvp
-STAGE_GDS := build/gds/stage.gds
+BLOCKS := stage lvlshift gatedrv holddet
+GDS := $(BLOCKS:%=build/gds/%.gds)
 OSDI := build/model/coupledpulser.osdi
 CORNER ?= tt
 PYTHON ?= python3
@@ -25,15 +26,17 @@ $(OSDI): model/coupledpulser.va
 	mkdir -p $(dir $@)
 	openvaf -o $@ $<
 
-# drawn output stage
-gds: $(STAGE_GDS)
+# drawn blocks
+gds: $(GDS)
 
-$(STAGE_GDS): layout/stage.py
+build/gds/%.gds: layout/%.py layout/primitives.py
 	mkdir -p $(dir $@)
-	$(PYTHON_EXE) layout/stage.py $@
+	$(PYTHON_EXE) layout/$*.py $@
 
-layout-png: $(STAGE_GDS)
-	klayout -zz -r layout/png.py -rd gds=$(STAGE_GDS) -rd png=doc/stage_layout.png
+layout-png: $(GDS)
+	for block in $(BLOCKS); do \
+	  klayout -zz -r layout/png.py -rd gds=build/gds/$$block.gds -rd png=doc/$${block}_layout.png || exit 1; \
+	done
 
 test: cosim osdi
 	$(PYTHON) -m pytest -q tests
