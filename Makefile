@@ -51,8 +51,7 @@ sim: cosim gds
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 signoff: cosim gds osdi
-	signoff run $(CONFIG)
-	signoff run signoff/stage.toml
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
 # each block's shortest bench at the crossing corners, outside CI
 crossings: cosim gds
@@ -84,6 +83,15 @@ plots: cosim gds
 	$(PYTHON) -m coupledpulser.plot energy $(call TRANSITION_RAWS,tt ss_cold ss_hot ff_cold ff_hot) doc/energy.png
 	$(PYTHON) -m coupledpulser.plot wake $(PLOTS)/wake/spec/wake/tt/wake.raw doc/wake.png
 	$(PYTHON) -m coupledpulser.plot ramp $(PLOTS)/ramps/spec/ramps/tt_ramp_order_$(PLOT_RAMP_ORDER).0/ramps.raw doc/ramp.png
+
+# dead time and transitions with vdd5 at 3.5 V, where ready18 can already let the sequencer run, outside CI
+PARTIAL_RAIL := build/partial_rail
+
+.PHONY: partial-rail
+partial-rail: cosim gds
+	rm -rf $(PARTIAL_RAIL)
+	signoff sim $(CONFIG) deadtime --corner tt,ss_cold,ff_hot --at vdd=3.5 --out $(PARTIAL_RAIL)/deadtime -j 2
+	signoff sim $(CONFIG) transitions --corner ss_cold,ss_hot --at vdd=3.5 --out $(PARTIAL_RAIL)/transitions -j 2
 
 # 100 us supply ramps, every order at ss_cold and ff_hot, outside CI
 .PHONY: ramps-long

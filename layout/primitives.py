@@ -122,9 +122,10 @@ class Mos:
     Inner diffusion strips are shared by two fingers, and every strip is as wide
     as one contact needs, so the junction areas are those of the schematic. The
     gate bars are fed on metal 2 through via 1 at the end named by feed.
+    Devices drawn with ring=False share a ring that the caller draws round their row.
     """
 
-    def __init__(self, drawing, kind, fingers, width, x, y, bars, feed, gate=GATE, thick=True):
+    def __init__(self, drawing, kind, fingers, width, x, y, bars, feed, gate=GATE, thick=True, ring=True):
         self.drawing = drawing
         self.kind = kind
         self.thick = thick
@@ -148,7 +149,7 @@ class Mos:
             x + self.length + (GAP_FEED if feed == "right" else GAP_X),
             y + width + GAP_Y,
         )
-        self.ring = GuardRing(drawing, "n" if kind == "p" else "p", inner)
+        self.ring = GuardRing(drawing, "n" if kind == "p" else "p", inner) if ring else None
 
     def diffusion(self):
         d = self.drawing

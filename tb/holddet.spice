@@ -31,15 +31,21 @@ coutb_b outb_b 0 30f
 cwire_hold hold 0 10f
 cready ready18 0 5f
 
+* loop current probe: one mirror unit on the detector's pbias, fed from the rail ahead of the current
+* sense and drained at 0.6 of the rail, as the detector's own branches are; its current is the bias
+* loop's current times a fixed ratio, which a drawn detector does not let a device probe reach
+xloop loop_bias xdut.pbias rail5 rail5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+eloop loop_bias 0 rail5 0 0.6
+
 .control
 set num_threads=1
 
-* the loop current is the drain current of the top unit of the nbias branch, which carries nothing
-* unless the bias loop itself runs
-save vdd5 vdd18 hold ready18 out_a outb_a out_b outb_b vsense5#branch vsense18#branch
-save @m.xdut.xpnbias1.msky130_fd_pr__pfet_g5v0d10v5[id]
+* the probe unit carries nothing unless the bias loop itself runs
+save vdd5 vdd18 hold ready18 out_a outb_a out_b outb_b vsense5#branch vsense18#branch @m.xloop.msky130_fd_pr__pfet_g5v0d10v5[id]
+* gear, because trapezoidal ringing after the assert edge reads as a microampere in the rail current
+option method=gear
 tran 20n 1000u 0 0.2u
-let loop = abs(@m.xdut.xpnbias1.msky130_fd_pr__pfet_g5v0d10v5[id])
+let loop = abs(@m.xloop.msky130_fd_pr__pfet_g5v0d10v5[id])
 
 * every figure comes from averages over fixed windows and from extremes of masked vectors, never
 * from a crossing search, so a detector that misbehaves still prints; sentinels fail their rows
@@ -108,6 +114,45 @@ let loose_outb = (v(outb_a) lt 0.9*v(vdd5)) + (v(outb_b) lt 0.9*v(vdd5))
 let loose = (loose_hold + loose_out + loose_outb) gt 0
 let park_fast_window = (time gt 1u) * (time lt 80u)
 let park_slow_window = (time gt 620u) * (time lt 780u)
+
+* crowbar: vdd5 current of the detector around the release and assert edges of hold, above the larger
+* of its settled levels 30 to 20 us before and 20 to 30 us after the edge, over 20 us either side;
+* a missing edge gives 999 for every figure of that edge
+let i5 = i(vsense5)
+let index = vector(length(time))
+let edge_start = vector(2)
+let edge_start[0] = 80u
+let edge_start[1] = 360u
+let k = 0
+while k < 2
+  let window = (time gt edge_start[k]) * (time lt edge_start[k] + 240u)
+  if k eq 0
+    let crossed = window * (v(hold) lt 0.5*v(vdd5))
+  else
+    let crossed = window * (v(hold) gt 0.5*v(vdd5))
+  end
+  let crowbar_peak_ua = 999
+  let crowbar_pc = 999
+  let crowbar_us = 999
+  if vecmax(crossed) gt 0.5
+    let edge = vecmin(crossed*time + (1 - crossed)*1)
+    let before = (time gt edge - 30u) * (time lt edge - 20u)
+    let after = (time gt edge + 20u) * (time lt edge + 30u)
+    let settled = max(mean(i5[vecmin(index + length(time)*not(before)), vecmax(index*before)]), mean(i5[vecmin(index + length(time)*not(after)), vecmax(index*after)]))
+    let around = (time gt edge - 20u) * (time lt edge + 20u)
+    let excess = around * (i5 - settled) * (i5 gt settled)
+    let crowbar_peak_ua = vecmax(excess)*1e6
+    let first = vecmin(index + length(time)*not(around))
+    let last = vecmax(index*around)
+    let steps = time[first + 1, last] - time[first, last - 1]
+    let areas = steps*(excess[first + 1, last] + excess[first, last - 1])/2
+    let crowbar_pc = mean(areas)*length(areas)*1e12
+    let busy = around * (excess gt 1u)
+    let crowbar_us = (vecmax(busy*time) - vecmin(busy*time + (1 - busy)*1))*1e6*(vecmax(busy) gt 0.5)
+  end
+  print crowbar_peak_ua crowbar_pc crowbar_us
+  let k = k + 1
+end
 
 print release_v assert_v hysteresis_mv ready_v5
 let supply_na = i5_absent*1e9

@@ -27,12 +27,15 @@ coutb_b outb_b 0 30f
 cwire_hold hold 0 10f
 cready ready18 0 5f
 
+* loop current probe, as in the holddet testbench
+xloop loop_bias xdut.pbias rail5 rail5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+eloop loop_bias 0 rail5 0 0.6
+
 .control
 set num_threads=1
-save vdd5 hold ready18 vsense5#branch
-save @m.xdut.xpnbias1.msky130_fd_pr__pfet_g5v0d10v5[id]
+save vdd5 hold ready18 vsense5#branch @m.xloop.msky130_fd_pr__pfet_g5v0d10v5[id]
 tran 10n 850u 0 0.1u
-let loop = abs(@m.xdut.xpnbias1.msky130_fd_pr__pfet_g5v0d10v5[id])
+let loop = abs(@m.xloop.msky130_fd_pr__pfet_g5v0d10v5[id])
 
 * settled loop current before each step and at the end of each window
 meas tran loop_start avg loop from=80u to=100u
