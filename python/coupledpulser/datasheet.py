@@ -6,6 +6,7 @@ values.csv or from the figure lines that the benches wrote into its logs; nothin
 
 import argparse
 import csv
+import json
 import re
 import statistics
 import sys
@@ -13,6 +14,7 @@ import tomllib
 from pathlib import Path
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+BLOCKS = ("stage", "lvlshift", "gatedrv", "holddet")
 TRANSITIONS = ("34", "45", "35", "43", "54", "53")
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
 
@@ -36,14 +38,15 @@ ROWS = (
     ("sleep_current_mismatch", "Sleep current, all rails, with mismatch", "E"),
     ("vdd18_back_power", "vdd18 current with the 5 V rail absent", "E"),
     ("vdd5_not_back_powered", "Open 5 V rail with vdd18 up", "E"),
-    ("hold_detector_current_mismatch", "Hold detector current, with mismatch", "S"),
-    ("hold_release_level", "Hold release level of vdd18, with mismatch", "S"),
-    ("hold_assert_level", "Hold assert level of vdd18, with mismatch", "S"),
-    ("hold_hysteresis", "Hold detector hysteresis, with mismatch", "S"),
-    ("ready_level", "5 V rail level at which ready18 rises, with mismatch", "S"),
-    ("hold_detector_startup", "5 V rail level with the gates parked", "S"),
-    ("hold_detector_loop", "5 V rail level with the bias loop running, with mismatch", "S"),
-    ("hold_detector_settling", "Bias loop settling after a 5 V rail step", "S"),
+    ("hold_detector_current_mismatch", "Hold detector current, with mismatch", "D"),
+    ("hold_release_level", "Hold release level of vdd18, with mismatch", "D"),
+    ("hold_assert_level", "Hold assert level of vdd18, with mismatch", "D"),
+    ("hold_hysteresis", "Hold detector hysteresis, with mismatch", "D"),
+    ("ready_level", "5 V rail level at which ready18 rises, with mismatch", "D"),
+    ("hold_detector_startup", "5 V rail level with the gates parked", "D"),
+    ("hold_detector_loop", "5 V rail level with the bias loop running, with mismatch", "D"),
+    ("hold_detector_settling", "Bias loop settling after a 5 V rail step", "D"),
+    ("hold_crowbar", "Hold detector charge at a hold edge, with mismatch", "D"),
     ("sequencer_bench", "Sequencer bench mismatches", "R"),
     ("sequencer_reset", "Sequencer outputs unknown after reset", "R"),
     ("sequencer_setup_slack", "Sequencer setup slack, slow and fast, 5% derate", "F"),
@@ -52,8 +55,8 @@ ROWS = (
 )
 
 SOURCES = (
-    ("E", "transistors with the output stage extracted from its layout, the other blocks schematic"),
-    ("S", "transistors, schematic (the hold detector is not drawn yet)"),
+    ("E", "transistors with all four blocks extracted from their layouts"),
+    ("D", "transistors, the hold detector alone with both level shifters as its load, all extracted"),
     ("M", "Verilog-A model against transistors with the stage extracted"),
     ("R", "sequencer RTL in Icarus"),
     ("F", "sequencer routed by the stock OpenROAD flow, timed at its slow and fast Liberty corners"),
@@ -204,6 +207,27 @@ def sequencer(run):
     return table(["Bench", "Figure", "Value"], body)
 
 
+def drawn_blocks(run):
+    """Area, wiring and own rows of each drawn block, from the report of its configuration beside the run."""
+    body = []
+    for block in BLOCKS:
+        path = Path(run).parent / block / "report.json"
+        if not path.is_file():
+            raise DatasheetError(f"{path} is missing; run signoff on signoff/{block}.toml first")
+        found = json.loads(path.read_text())["figures"]
+        rows = sorted(name.removeprefix("spec.") for name in found if name.startswith("spec."))
+        if not rows:
+            raise DatasheetError(f"{path} holds no row")
+        bounds = limits(Path("signoff") / f"{block}.toml")
+        for index, row in enumerate(rows):
+            low, high, unit = bounds[row]
+            limit = f"at least {number(low)}" if low is not None else f"at most {number(high)}"
+            area = number(found[f"{block}.area_um2"]) if index == 0 else ""
+            wiring = number(found[f"{block}.wiring_fF"]) if index == 0 else ""
+            body.append([block if index == 0 else "", area, wiring, row, limit, number(found[f"spec.{row}"]), unit])
+    return table(["Cell", "Area (um2)", "Wiring (fF)", "Row", "Limit", "Worst", "Unit"], body)
+
+
 def write(run, config, label, output):
     time_table, energy_table = transitions(run)
     lines = [
@@ -230,6 +254,9 @@ def write(run, config, label, output):
               ""] + model(run)
     lines += ["Sequencer", "~~~~~~~~~", "", "Figures printed by the sequencer's bench, reset test and flow. Sources R"
               " and F.", ""] + sequencer(run)
+    lines += ["Drawn blocks", "~~~~~~~~~~~~", "",
+              "Area and extracted wiring capacitance of each cell, and the worst figure of each row of its own"
+              " configuration, which simulates that cell alone as extracted.", ""] + drawn_blocks(run)
     Path(output).write_text("\n".join(lines))
 
 
