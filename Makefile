@@ -6,7 +6,7 @@ OSDI := build/model/coupledpulser.osdi
 CORNER ?= tt
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
-CROSSING_BENCHES ?= lvlshift_unit deadtime stage_unit holddet
+CROSSING_BENCHES ?= lvlshift_unit gatedrv_unit deadtime stage_unit holddet
 export PYTHONPATH := $(CURDIR)/python
 
 .PHONY: all cosim gds osdi layout-png test burst sim signoff crossings datasheet clean

@@ -91,12 +91,12 @@ xpthird_cascode sense_shift pcascode pthird_switched vdd5 sky130_fd_pr__pfet_g5v
 * their cascodes under 2% at the trip point (15% and 70 mV of threshold at ff_hot, 5.5 V, without)
 xnsense_shift sense_shift sense_shift sense vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ l 4, a longer diode slows sense
 
-* sense stack, seven units on vdd18
+* sense stack, six and a half units on vdd18
 * the threshold is set by ratios, not by the loop current: the sense stack, the nbias diode and the
-* degeneration are one unit (0.42/20), so vdd18 releases at Vth plus a multiple of the ptat pair
-* voltage that only the unit counts set, and mobility and the loop current drop out; the pair
-* voltage, nVt ln 16, cancels the falling Vth over temperature
-* 140 um of channel in all: a longer stack at a smaller current lags a 200 us vdd18 ramp by its
+* degeneration are built from one unit (0.42/20), so vdd18 releases at Vth plus a multiple of the
+* ptat pair voltage that only the unit counts set, and mobility and the loop current drop out; the
+* pair voltage, nVt ln 16, cancels the falling Vth over temperature
+* 130 um of channel in all: a longer stack at a smaller current lags a 200 us vdd18 ramp by its
 * transit time and by the charge of its channel
 xnsense1 sense vdd18 sense1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xnsense2 sense1 vdd18 sense2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
@@ -104,7 +104,7 @@ xnsense3 sense2 vdd18 sense3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.2
 xnsense4 sense3 vdd18 sense4 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xnsense5 sense4 vdd18 sense5 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xnsense6 sense5 vdd18 sense6 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
-xnsense7 sense6 vdd18 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xnsense7 sense6 vdd18 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 ad=0.21 as=4.41 pd=1.84 ps=21.84 $ half a unit, which lowers the release level by about 20 mV: with a full unit the drawn detector released late on the tail of the start-up overshoot, and ready18 rose at up to 4.32 V at ss, 5.5 V, 0 C
 
 * sense clamp
 * two diodes hold sense at 1.4 to 1.8 V while vdd18 is low, so the sense units stay out of deep
@@ -157,7 +157,7 @@ xpgood_cascode good_top pcascode pgood_top vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=0
 xpok good level good_top vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ l 20 raises its threshold, which puts ready near 3.8 V of vdd5
 xnsink good ptat vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 $ a quarter of xnptat, holds good low until the pull-up path is fully on
 xnheld good hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum, good low while hold is high; takes the unit from xpok
-xcgood good vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 20 fF, keeps good low while vdd5 and the bias come up
+xcgood good vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ about 9 fF, keeps good below 0.3 V on a 0.1 us vdd5 ramp with vdd18 up; 20 fF slowed good's rise at release by about 40 mV of the 100 us ramp
 
 * ready18 on vdd18
 * good is high only while the bias runs, so a dead vdd5 domain reads as not ready
