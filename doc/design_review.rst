@@ -139,3 +139,60 @@ review of the plan and the next pieces of work followed, hunting faults at limit
      - A 10 ns step of the 5 V rail between 4.5 and 5.5 V, each way. Note: Hold detector bias loop stability.
      - Rows hold_detector_settling (at most 50 us) and hold_detector_ringing (at most 0.1%) on the holddet_step
        bench at five corners.
+
+Review of the specification as built
+------------------------------------
+
+The landed macro, with every row met and only the output stage drawn, was reviewed as netlists and waveforms with a
+few short runs, together with the plan for drawing the other three blocks and for the four-level mode. The rows
+below are those that the drawn blocks answer, and the faults met while drawing them. The review's findings on the
+four-level mode, the stepped edges and the sequencer's clock gate are entered with those modes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - ready18 lets the sequencer run from vdd5 = 3.55 to 3.95 V, below the 4.5 V minimum, and the datasheet
+       called transitions there not characterised.
+     - low
+     - Stated from a recorded run on the drawn blocks.
+     - ``make partial-rail``: dead time with 10 samples at tt, ss_cold and ff_hot, and the transitions at ss_cold
+       and ss_hot, with vdd5 at 3.5 V (Partial rail). The datasheet quotes it.
+   * - The hold inverter conducted while the nanoampere release node crossed its input range, up to 145 uA and
+       155 pC for 2.8 us at each release, several times longer than the hold edge.
+     - medium
+     - The first inverter after release is starved by one nbias unit on its pull-down, and two stages follow.
+       Note: Hold detector crowbar at release.
+     - The holddet bench prints crowbar_peak_ua, crowbar_pc and crowbar_us at the release and the assert edge,
+       with a sentinel for a missing edge. Row hold_crowbar (at most 20 pC) with 10 samples at five corners.
+   * - The hold detector's locked configuration had no slow corner with the rail at 5.5 V, where ready18 rose at
+       4.15 V on the schematic, and its only row (supply current) cannot see wiring on the slow nodes.
+     - risks the ready-level row
+     - The locked corners include ss_cold_high_rail. On the drawn detector the ready level first rose to 4.32 V
+       there. The last sense unit is half a unit and the good capacitor 9 fF. Note: Hold detector ready level on
+       the drawn detector.
+     - Rows holddet_ready_level and holddet_release_level in signoff/holddet.toml, 10 samples at its four corners,
+       and the macro's rows ready_level and hold_release_level on the extracted detector.
+   * - The locked rows of the three block configurations ask for 10 samples without naming corners, so signoff
+       samples mismatch at tt alone.
+     - risks the block rows
+     - Each block configuration has a row of its own with the same figure and limit and 10 samples at every one of
+       its corners.
+     - Rows lvlshift_rail_to_rail_corners, gatedrv_no_overlap_corners and holddet_current_corners.
+   * - The holddet benches read the bias loop current from a device of the detector by name, which an extracted
+       netlist does not keep.
+     - blocks the loop and stability rows once drawn
+     - The benches read it from a probe unit of their own on the detector's pbias (a 0.42/20 PMOS drained at 0.6
+       of the rail), whose current is the loop current times a fixed ratio.
+     - Rows hold_detector_loop, hold_detector_settling and hold_detector_ringing, and the fault holddet_kick_open.
+   * - The drawn level shifter carries about 9 fF of wiring on each latch node, and its fall delay doubled (2.2 ns
+       at tt against 1.2 ns).
+     - risks skew and wake
+     - The two sides are drawn alike, so the delay moved but the skew stayed at 0.04 ns. Notes: Level shifter
+       latch wiring, Level shifter input coupling.
+     - Rows lvlshift_rail_to_rail and its corners row, and the macro's side_skew, wake_to_edge and dead-time
+       rows on the extracted shifters.

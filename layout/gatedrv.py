@@ -1,5 +1,7 @@
 import sys
 
+import klayout.db as db
+
 from primitives import GAP_FEED, GAP_X, GAP_Y, RING, STRIP, Drawing, GuardRing, Mos, um
 
 # floorplan, nm
@@ -12,99 +14,91 @@ PITCH = 660
 RISER = 300
 SPINE_GAP = 700
 SPINE_PITCH = 800
+OVERHEAD_WIDTH = 330
+TRUNK_CLEAR = 300
 STACK = 1600
+GO_SHIFT = 2390
 RAIL = 1400
 RAIL_GAP = 600
 EDGE = 600
 
-# one column a line, pmos then nmos: name, drain, gate, source, width and length in um
-# the two chains of a side run in opposite directions, so that each feedback output sits at the
-# row end where the other chain's make gate reads it
+# one column a line, pmos then nmos: name, drain, gate, source, width and length in um; the input
+# inverter and the idle gate sit at the left, beside the input trunk
 P5_PAIR = """
 XMPIA1 idle_a_x1 a vdd5 4 0.5         | XMNIA1 idle_a a idle_a_x2 2 0.5
 XMPIA2 idle_a_x1 fb_p4 vdd5 4 0.5     | XMNIA2 idle_a_x2 fb_p4 vss 2 0.5
+XMPIA4 idle_a fb_p5 idle_a_x1 4 0.5   | XMNIA4 idle_a_x3 fb_p5 vss 2 0.5
+XMPIA3 idle_a a_n idle_a_x1 4 0.5     | XMNIA3 idle_a a_n idle_a_x3 2 0.5
 XMPP51 p5_x1 a_n vdd5 4 0.5           | XMNP51 cmd_p5 a_n vss 1 0.5
 XMPP52 p5_x2 fb_p4 p5_x1 4 0.5        | XMNP52 cmd_p5 fb_p4 vss 1 0.5
 XMPP53 cmd_p5 go_a p5_x2 4 0.5        | XMNP53 cmd_p5 go_a p5_x3 1 0.5
 XMPP54 cmd_p5 cmd_p5_n p5_x2 4 0.5    | XMNP54 p5_x3 cmd_p5_n vss 1 0.5
 XMPP55 cmd_p5_n cmd_p5 vdd5 2 0.5     | XMNP55 cmd_p5_n cmd_p5 vss 1 0.5
 XMPP56 pre_p5 cmd_p5_n vdd5 6 0.5     | XMNP56 pre_p5 cmd_p5_n vss 3 0.5
-XMPP5F1 fb_p5_n pre_p5 vdd5 1 1       | XMNP5F1 fb_p5_n pre_p5 vss 0.5 1
-XMPP5F2 fb_p5 fb_p5_n vdd5 1 1        | XMNP5F2 fb_p5 fb_p5_n vss 0.5 1
-XMPIA4 idle_a fb_p5 idle_a_x1 4 0.5   | XMNIA4 idle_a_x3 fb_p5 vss 2 0.5
-XMPIA3 idle_a a_n idle_a_x1 4 0.5     | XMNIA3 idle_a a_n idle_a_x3 2 0.5
+XMPP5F1 fb_p5_n pre_p5 vdd5 2 0.5     | XMNP5F1 fb_p5_n pre_p5 vss 1 0.5
+XMPP5F2 fb_p5 fb_p5_n vdd5 2 0.5      | XMNP5F2 fb_p5 fb_p5_n vss 1 0.5
 """
 
 P4_PAIR = """
-XMPP4F2 fb_p4 fb_p4_n vdd5 1 1        | XMNP4F2 fb_p4 fb_p4_n vss 0.5 1
-XMPP4F1 fb_p4_n pre_p4 vdd5 1 1       | XMNP4F1 fb_p4_n pre_p4 vss 0.5 1
-XMPP46 pre_p4 cmd_p4_n vdd5 6 0.5     | XMNP46 pre_p4 cmd_p4_n vss 3 0.5
-XMPP45 cmd_p4_n cmd_p4 vdd5 2 0.5     | XMNP45 cmd_p4_n cmd_p4 vss 1 0.5
 XMPA a_n a vdd5 2 0.5                 | XMNA a_n a vss 1 0.5
-XMPP44 cmd_p4 cmd_p4_n p4_x2 4 0.5    | XMNP44 p4_x3 cmd_p4_n vss 1 0.5
-XMPP43 cmd_p4 go_a p4_x2 4 0.5        | XMNP43 cmd_p4 go_a p4_x3 1 0.5
-XMPP42 p4_x2 fb_p5 p4_x1 4 0.5        | XMNP42 cmd_p4 fb_p5 vss 1 0.5
 XMPP41 p4_x1 a vdd5 4 0.5             | XMNP41 cmd_p4 a vss 1 0.5
+XMPP42 p4_x2 fb_p5 p4_x1 4 0.5        | XMNP42 cmd_p4 fb_p5 vss 1 0.5
+XMPP43 cmd_p4 go_a p4_x2 4 0.5        | XMNP43 cmd_p4 go_a p4_x3 1 0.5
+XMPP44 cmd_p4 cmd_p4_n p4_x2 4 0.5    | XMNP44 p4_x3 cmd_p4_n vss 1 0.5
+XMPP45 cmd_p4_n cmd_p4 vdd5 2 0.5     | XMNP45 cmd_p4_n cmd_p4 vss 1 0.5
+XMPP46 pre_p4 cmd_p4_n vdd5 6 0.5     | XMNP46 pre_p4 cmd_p4_n vss 3 0.5
+XMPP4F1 fb_p4_n pre_p4 vdd5 2 0.5     | XMNP4F1 fb_p4_n pre_p4 vss 1 0.5
+XMPP4F2 fb_p4 fb_p4_n vdd5 2 0.5      | XMNP4F2 fb_p4 fb_p4_n vss 1 0.5
 """
 
 GO_PAIR = """
-XMPGA go_a vss go_n 2 0.5             | XMNGA go_a vdd5 go_n 1 0.5
-XMPGB go_b go_n vdd5 2 0.5            | XMNGB go_b go_n vss 1 0.5
 XMPGO1 go_n idle_a vdd5 2 0.5         | XMNGO1 go_n idle_a go_x 2 0.5
 XMPGO2 go_n idle_b vdd5 2 0.5         | XMNGO2 go_x idle_b vss 2 0.5
+XMPGA go_a vss go_n 2 0.5             | XMNGA go_a vdd5 go_n 1 0.5
+XMPGB go_b go_n vdd5 3 0.5            | XMNGB go_b go_n vss 1 0.5
 """
 
 N1_PAIR = """
-XMPN1F2 fb_n1 fb_n1_n vdd5 1 1        | XMNN1F2 fb_n1 fb_n1_n vss 0.5 1
-XMPN1F1 fb_n1_n pre_n1 vdd5 1 1       | XMNN1F1 fb_n1_n pre_n1 vss 0.5 1
-XMPN16 pre_n1 cmd_n1 vdd5 6 0.5       | XMNN16 pre_n1 cmd_n1 vss 3 0.5
-XMPN15 cmd_n1 cmd_n1_n vdd5 2 0.5     | XMNN15 cmd_n1 cmd_n1_n vss 1 0.5
 XMPB b_n b vdd5 2 0.5                 | XMNB b_n b vss 1 0.5
-XMPN14 n1_x3 cmd_n1 vdd5 2 0.5        | XMNN14 cmd_n1_n cmd_n1 n1_x2 2 0.5
-XMPN13 cmd_n1_n go_b n1_x3 2 0.5      | XMNN13 cmd_n1_n go_b n1_x2 2 0.5
-XMPN12 cmd_n1_n fb_n0 vdd5 2 0.5      | XMNN12 n1_x2 fb_n0 n1_x1 2 0.5
 XMPN11 cmd_n1_n b_n vdd5 2 0.5        | XMNN11 n1_x1 b_n vss 2 0.5
+XMPN12 cmd_n1_n fb_n0 vdd5 2 0.5      | XMNN12 n1_x2 fb_n0 n1_x1 2 0.5
+XMPN13 cmd_n1_n go_b n1_x3 2 0.5      | XMNN13 cmd_n1_n go_b n1_x2 2 0.5
+XMPN14 n1_x3 cmd_n1 vdd5 2 0.5        | XMNN14 cmd_n1_n cmd_n1 n1_x2 2 0.5
+XMPN15 cmd_n1 cmd_n1_n vdd5 2 0.5     | XMNN15 cmd_n1 cmd_n1_n vss 1 0.5
+XMPN16 pre_n1 cmd_n1 vdd5 6 0.5       | XMNN16 pre_n1 cmd_n1 vss 3 0.5
+XMPN1F1 fb_n1_n pre_n1 vdd5 2 0.5     | XMNN1F1 fb_n1_n pre_n1 vss 1 0.5
+XMPN1F2 fb_n1 fb_n1_n vdd5 2 0.5      | XMNN1F2 fb_n1 fb_n1_n vss 1 0.5
 """
 
 N0_PAIR = """
 XMPIB1 idle_b_x1 b vdd5 4 0.5         | XMNIB1 idle_b b idle_b_x2 2 0.5
 XMPIB2 idle_b_x1 fb_n1_n vdd5 4 0.5   | XMNIB2 idle_b_x2 fb_n1_n vss 2 0.5
+XMPIB4 idle_b fb_n0_n idle_b_x1 4 0.5 | XMNIB4 idle_b_x3 fb_n0_n vss 2 0.5
+XMPIB3 idle_b b_n idle_b_x1 4 0.5     | XMNIB3 idle_b b_n idle_b_x3 2 0.5
 XMPN01 cmd_n0_n b vdd5 2 0.5          | XMNN01 n0_x1 b vss 2 0.5
 XMPN02 cmd_n0_n fb_n1 vdd5 2 0.5      | XMNN02 n0_x2 fb_n1 n0_x1 2 0.5
 XMPN03 cmd_n0_n go_b n0_x3 2 0.5      | XMNN03 cmd_n0_n go_b n0_x2 2 0.5
 XMPN04 n0_x3 cmd_n0 vdd5 2 0.5        | XMNN04 cmd_n0_n cmd_n0 n0_x2 2 0.5
 XMPN05 cmd_n0 cmd_n0_n vdd5 2 0.5     | XMNN05 cmd_n0 cmd_n0_n vss 1 0.5
 XMPN06 pre_n0 cmd_n0 vdd5 6 0.5       | XMNN06 pre_n0 cmd_n0 vss 3 0.5
-XMPN0F1 fb_n0_n pre_n0 vdd5 1 1       | XMNN0F1 fb_n0_n pre_n0 vss 0.5 1
-XMPN0F2 fb_n0 fb_n0_n vdd5 1 1        | XMNN0F2 fb_n0 fb_n0_n vss 0.5 1
-XMPIB4 idle_b fb_n0_n idle_b_x1 4 0.5 | XMNIB4 idle_b_x3 fb_n0_n vss 2 0.5
-XMPIB3 idle_b b_n idle_b_x1 4 0.5     | XMNIB3 idle_b b_n idle_b_x3 2 0.5
+XMPN0F1 fb_n0_n pre_n0 vdd5 2 0.5     | XMNN0F1 fb_n0_n pre_n0 vss 1 0.5
+XMPN0F2 fb_n0 fb_n0_n vdd5 2 0.5      | XMNN0F2 fb_n0 fb_n0_n vss 1 0.5
 """
 
-# row pairs from the top, with the kind of the upper row; side b is the mirror image of side a.
-# tracks are counted from the pmos row, and nets on one track must not overlap
+# row pairs from the top, with the kind of the upper row and a shift to the right; side b follows
+# side a in mirror order
 PAIRS = [
-    ("p", P5_PAIR, ["a_n", "idle_a", "idle_a_x1", "a p5_x1 cmd_p5_n fb_p5_n idle_a_x3",
-                     "fb_p4 p5_x3 pre_p5", "go_a fb_p5", "idle_a_x2 p5_x2", "cmd_p5"]),
-    ("n", P4_PAIR, ["fb_p4 cmd_p4_n p4_x3 p4_x1", "go_a fb_p5", "a", "a_n p4_x2", "fb_p4_n cmd_p4", "pre_p4"]),
-    ("p", GO_PAIR, ["go_a go_x", "go_b", "idle_a", "idle_b", "go_n"]),
-    ("p", N1_PAIR, ["fb_n1 cmd_n1 n1_x3 n1_x1", "go_b fb_n0", "b_n", "b n1_x2", "fb_n1_n cmd_n1_n", "pre_n1"]),
-    ("n", N0_PAIR, ["b_n", "idle_b", "idle_b_x1", "fb_n1_n n0_x1 cmd_n0 fb_n0_n idle_b_x3",
-                     "fb_n1 n0_x3 pre_n0", "go_b fb_n0", "b n0_x2", "idle_b_x2 cmd_n0_n"]),
+    ("p", P4_PAIR, 0),
+    ("n", P5_PAIR, 0),
+    ("p", GO_PAIR, GO_SHIFT),
+    ("n", N0_PAIR, 0),
+    ("p", N1_PAIR, 0),
 ]
 
-# vertical trunks beside the rows, nearest first; nets sharing a trunk are stacked one above the other
-LEFT_SPINE = [
-    ["fb_p4", "fb_n1"],
-    ["fb_n1_n"],
-    ["go_a", "go_b"],
-    ["idle_a", "idle_b"],
-    ["a_n", "b"],
-    ["a", "b_n"],
-]
-RIGHT_SPINE = [
-    ["fb_p5", "fb_n0"],
-]
+# the inputs enter on one metal 2 trunk at the left edge, a above b; every other net shared between
+# row pairs runs on a metal 4 trunk over the rows, placed where its tracks come out shortest, the
+# make path nets first
+OVERHEAD = ["go_b", "go_a", "fb_p5", "fb_n0", "fb_p4", "fb_n1", "fb_n1_n", "idle_a", "idle_b", "a_n", "b_n"]
 
 OUTPUTS = ("pre_p5", "pre_p4", "pre_n1", "pre_n0")
 INPUTS = ("a", "b")
@@ -123,10 +117,14 @@ def parse(table):
     return columns
 
 
+class ChannelFull(Exception):
+    """Raised with the pair whose nets need one more track."""
+
+
 class Pair:
     """A pmos row and an nmos row, each in one guard ring, facing each other across a channel of tracks."""
 
-    def __init__(self, d, top_kind, table, tracks, cursor):
+    def __init__(self, d, top_kind, table, count, cursor, shift=0):
         self.d = d
         self.columns = parse(table)
         self.kinds = (top_kind, "n" if top_kind == "p" else "p")
@@ -135,15 +133,18 @@ class Pair:
 
         # a gate on a rail reaches it over a track of its own, tied to the ring at its right end
         gates = [device["gate"] for column in self.columns for device in column.values()]
-        self.tracks = [line.split() for line in tracks]
+        self.rail_tracks = {}
         if "vdd5" in gates:
-            self.tracks.insert(0, ["vdd5"])
+            self.rail_tracks["vdd5"] = 0
+            count += 1
         if "vss" in gates:
-            self.tracks.append(["vss"])
+            self.rail_tracks["vss"] = count
+            count += 1
 
         # columns share their x, fed from the left
         places = []
-        x = RING + GAP_FEED
+        self.left = RING + shift
+        x = self.left + GAP_FEED
         for column in self.columns:
             places.append(x)
             x += max(2 * STRIP + device["gate_length"] for device in column.values()) + GAP
@@ -154,14 +155,14 @@ class Pair:
         height = max(column[upper_kind]["width"] for column in self.columns)
         base = cursor - RING - GAP_Y - height
         self.rings = {upper_kind: self.row(upper_kind, places, base, "bottom", base - GAP_Y, base + height + GAP_Y)}
-        channel_top = self.rings[upper_kind].outer[1]
-        count = len(self.tracks)
+        channel_top = self.channel_top = self.rings[upper_kind].outer[1]
         channel_bottom = channel_top - 2 * MARGIN - count * PITCH + PITCH - TRACK
         centres = [channel_top - MARGIN - TRACK // 2 - index * PITCH for index in range(count)]
         if upper_kind == "n":
             centres.reverse()
         self.centres = centres
         height = max(column[lower_kind]["width"] for column in self.columns)
+        self.channel_bottom = channel_bottom
         ceiling = channel_bottom - RING - GAP_Y
         self.rings[lower_kind] = self.row(lower_kind, places, ceiling, "top", ceiling - height - GAP_Y, ceiling + GAP_Y)
         self.bottom = self.rings[lower_kind].outer[1]
@@ -171,7 +172,7 @@ class Pair:
         """Devices aligned on their bar side, pins noted for the channel, rails tied outward."""
         d = self.d
         toward = -1 if bars == "bottom" else 1
-        ring = GuardRing(d, "n" if kind == "p" else "p", (RING, low, self.right, high))
+        ring = GuardRing(d, "n" if kind == "p" else "p", (self.left, low, self.right, high))
         for index, (column, x) in enumerate(zip(self.columns, places)):
             device = column[kind]
             width = device["width"]
@@ -211,27 +212,65 @@ class Pair:
                     d.rect("via3", x - 100, y - 100, x + 100, y + 100)
                 self.pins.setdefault(net, []).append((x, y, layer, toward))
 
-    def track_of(self, net):
-        for index, nets in enumerate(self.tracks):
-            if net in nets:
-                return index
-        raise KeyError(net)
+    def riser_keep_out(self):
+        """Where the metal 4 risers may run once their tracks are chosen."""
+        boxes = []
+        for pins in self.pins.values():
+            for x, y, layer, toward in pins:
+                if layer == "m4":
+                    edge = self.channel_bottom if toward < 0 else self.channel_top
+                    boxes.append(db.Box(x - 165, min(y, edge) - 365, x + 165, max(y, edge) + 365))
+        return boxes
 
-    def wire(self, spine, right_edge):
+    def assign(self, spans, above, below):
+        """Tracks for the nets of this channel: rails on their own, each other net, from the left,
+        on the free track nearest its pins."""
+        tracks = [[] for _ in self.centres]
+        chosen = {}
+        for net, index in self.rail_tracks.items():
+            if net in spans:
+                tracks[index].append(spans[net])
+                chosen[net] = index
+        for net in sorted(spans, key=lambda net: spans[net]):
+            if net in chosen:
+                continue
+            low, high = spans[net]
+            best = None
+            for index, centre in enumerate(self.centres):
+                if any(low < end + 300 and start < high + 300 for start, end in tracks[index]):
+                    continue
+                cost = sum(abs(centre - y) for _, y, _, _ in self.pins[net] if y is not None)
+                if net in above:
+                    cost += self.channel_top - centre
+                if net in below:
+                    cost += centre - self.channel_bottom
+                if best is None or cost < best[0]:
+                    best = (cost, index)
+            if best is None:
+                raise ChannelFull(self)
+            tracks[best[1]].append(spans[net])
+            chosen[net] = best[1]
+        return {net: self.centres[index] for net, index in chosen.items()}
+
+    def wire(self, spine, right_edge, above=(), below=()):
         """Risers to the tracks, tracks from end to end, rail tracks tied to their rings."""
         d = self.d
         spans = {}
-        centres = {}
         for net, pins in self.pins.items():
             xs = [x for x, _, _, _ in pins]
             if net in spine:
                 xs.append(spine[net])
             if net in OUTPUTS:
                 xs.append(right_edge)
-            if len(set(xs)) == 1 and net not in RAILS.values():
+            if net in RAILS.values():
+                xs.append(self.rings["p" if net == "vdd5" else "n"].outer[2] - RING // 2)
+            if len(set(xs)) == 1 and net not in spine:
                 continue
-            centre = centres[net] = self.centres[self.track_of(net)]
-            for x, y, layer, toward in pins:
+            spans[net] = (min(xs) - 200, max(xs) + 200)
+        centres = self.assign(spans, above, below)
+
+        for net, centre in centres.items():
+            for x, y, layer, toward in self.pins[net]:
                 if y is not None and layer == "m2":
                     d.rect("m2", x - RISER // 2, y - toward * 160, x + RISER // 2, centre + toward * 185)
                 elif y is not None:
@@ -245,73 +284,62 @@ class Pair:
                 d.rect("via1", tie - 75, middle - 75, tie + 75, middle + 75)
                 d.rect("m2", tie - RISER // 2, min(middle, centre) - 185, tie + RISER // 2, max(middle, centre) + 185)
                 d.rect("via2", tie - 100, centre - 100, tie + 100, centre + 100)
-                xs.append(tie)
-            spans[net] = (min(xs) - 200, max(xs) + 200)
             box = d.rect("m3", spans[net][0], centre - TRACK // 2, spans[net][1], centre + TRACK // 2)
             if net in OUTPUTS:
                 d.label("m3", net, (box[2] - 400, box[1], box[2], box[3]))
-
-        for nets in self.tracks:
-            placed = sorted(spans[net] for net in nets if net in spans)
-            for (_, end), (start, _) in zip(placed, placed[1:]):
-                assert start - end >= 300, ("track overlap", nets)
         return centres
 
 
+def overhead_x(d, reserved, net, holders, left, right):
+    """The x of a metal 4 trunk that adds the least track to its pairs and keeps its spacing."""
+    pins = [[x for x, _, _, _ in pair.pins[net]] for pair in holders]
+    low = min(pair.channel_bottom for pair in holders) - TRUNK_CLEAR
+    high = max(pair.channel_top for pair in holders) + TRUNK_CLEAR
+    taken = db.Region(d.cell.shapes(d.index["m4"]))
+    for box in reserved:
+        taken.insert(box)
+    best = None
+    for x in range(left - left % 10, right, 10):
+        keep_out = db.Region(db.Box(x - OVERHEAD_WIDTH // 2 - TRUNK_CLEAR, low, x + OVERHEAD_WIDTH // 2 + TRUNK_CLEAR, high))
+        if not (keep_out & taken).is_empty():
+            continue
+        extra = sum(max(0, min(xs) - x) + max(0, x - max(xs)) for xs in pins)
+        middle = sum(abs(x - (min(xs) + max(xs)) / 2) for xs in pins)
+        if best is None or (extra, middle) < best[0]:
+            best = ((extra, middle), x)
+    assert best is not None, ("no place for an overhead trunk", net)
+    return best[1]
+
+
 def build(path):
+    """Each channel starts with one track and gains one whenever its nets do not fit."""
+    counts = [1] * len(PAIRS)
+    while True:
+        try:
+            return draw(path, counts)
+        except ChannelFull as full:
+            counts[full.args[0].index] += 1
+
+
+def draw(path, counts):
     d = Drawing("gatedrv")
 
     # two pmos rows meet with their wells merged; any other pair of rings keeps the row gap
     pairs = []
     cursor = 0
-    for top_kind, table, tracks in PAIRS:
+    for (top_kind, table, shift), count in zip(PAIRS, counts):
         if pairs and pairs[-1].kinds[1] == top_kind == "p":
             cursor += ROW_GAP - WELL_JOIN
-        pair = Pair(d, top_kind, table, tracks, cursor)
+        pair = Pair(d, top_kind, table, count, cursor, shift)
+        pair.index = len(pairs)
         pairs.append(pair)
         cursor = pair.bottom - ROW_GAP
 
-    # trunks beside the rows
-    widest = max(pair.right for pair in pairs) + RING
-    trunk_x = {}
-    for index, nets in enumerate(LEFT_SPINE):
-        for net in nets:
-            trunk_x[net] = -SPINE_GAP - index * SPINE_PITCH
-    for index, nets in enumerate(RIGHT_SPINE):
-        for net in nets:
-            trunk_x[net] = widest + SPINE_GAP + index * SPINE_PITCH
-    shared = {}
-    for pair in pairs:
-        for net in pair.pins:
-            shared.setdefault(net, []).append(pair)
-    for net, holders in shared.items():
-        assert len(holders) == 1 or net in trunk_x or net in RAILS.values(), ("net without a trunk", net)
-
-    vdd5_left = widest + SPINE_GAP + len(RIGHT_SPINE) * SPINE_PITCH + RAIL_GAP
-    right_edge = vdd5_left + RAIL + EDGE
-    landings = {}
-    for pair in pairs:
-        for net, centre in pair.wire(trunk_x, right_edge).items():
-            if net in trunk_x:
-                landings.setdefault(net, []).append(centre)
-
-    spans = {}
-    for net, centres in landings.items():
-        x = trunk_x[net]
-        low, high = min(centres) - 185, max(centres) + 185
-        spans[net] = (low, high)
-        for centre in centres:
-            d.rect("via2", x - 100, centre - 100, x + 100, centre + 100)
-        trunk = d.rect("m2", x - RISER // 2, low, x + RISER // 2, high)
-        if net in INPUTS:
-            d.label("m2", net, trunk)
-    for nets in LEFT_SPINE + RIGHT_SPINE:
-        placed = sorted(spans[net] for net in nets if net in spans)
-        for (_, end), (start, _) in zip(placed, placed[1:]):
-            assert start - end >= 200, ("trunk overlap", nets)
-
     # rails: vss on the left, vdd5 on the right, each ring tied at an outer corner
-    vss_right = -SPINE_GAP - len(LEFT_SPINE) * SPINE_PITCH
+    widest = max(pair.right for pair in pairs) + RING
+    vss_right = -SPINE_GAP - SPINE_PITCH
+    vdd5_left = widest + RAIL_GAP
+    right_edge = vdd5_left + RAIL + EDGE
     top = max(pair.rings[pair.kinds[0]].outer[3] for pair in pairs)
     bottom = min(pair.bottom for pair in pairs)
     rails = {
@@ -329,6 +357,44 @@ def build(path):
                 d.rect("m4", pad[0], pad[1], vdd5_left + RAIL, pad[3])
     for net, box in rails.items():
         d.label("m4", net, box)
+
+    # trunks
+    trunk_x = {net: -SPINE_GAP for net in INPUTS}
+    shared = {}
+    for pair in pairs:
+        for net in pair.pins:
+            shared.setdefault(net, []).append(pair)
+    for net, holders in shared.items():
+        assert len(holders) == 1 or net in trunk_x or net in OVERHEAD or net in RAILS.values(), ("net without a trunk", net)
+
+    # overhead trunks clear of every metal 4 shape drawn or to come
+    reserved = [box for pair in pairs for box in pair.riser_keep_out()]
+    for net in OVERHEAD:
+        trunk_x[net] = overhead_x(d, reserved, net, shared[net], RING + STACK + TRUNK_CLEAR, widest - RING - STACK - TRUNK_CLEAR)
+        low = min(pair.channel_bottom for pair in shared[net])
+        high = max(pair.channel_top for pair in shared[net])
+        reserved.append(db.Box(trunk_x[net] - OVERHEAD_WIDTH // 2, low, trunk_x[net] + OVERHEAD_WIDTH // 2, high))
+
+    # tracks, with each overhead net nearest the side that its trunk leaves by
+    landings = {}
+    for index, pair in enumerate(pairs):
+        above = {net for net in OVERHEAD if any(other in shared[net] for other in pairs[:index])}
+        below = {net for net in OVERHEAD if any(other in shared[net] for other in pairs[index + 1:])}
+        for net, centre in pair.wire(trunk_x, right_edge, above, below).items():
+            if net in trunk_x:
+                landings.setdefault(net, []).append(centre)
+
+    for net, centres in landings.items():
+        x = trunk_x[net]
+        via = "via3" if net in OVERHEAD else "via2"
+        for centre in centres:
+            d.rect(via, x - 100, centre - 100, x + 100, centre + 100)
+        if net in OVERHEAD:
+            d.rect("m4", x - OVERHEAD_WIDTH // 2, min(centres) - 165, x + OVERHEAD_WIDTH // 2, max(centres) + 165)
+            continue
+        trunk = d.rect("m2", x - RISER // 2, min(centres) - 185, x + RISER // 2, max(centres) + 185)
+        d.label("m2", net, trunk)
+    assert min(landings["a"]) - max(landings["b"]) >= 570, "input trunks overlap"
 
     # thick-oxide marker over every device and tap
     box = d.extent("diff", "tap")

@@ -83,6 +83,39 @@ class Strip:
         return poly_contact(self.d, left + TAB // 2, centre_y)
 
 
+class Lying:
+    """Diffusion strip along x with one gate, (x, y) the lower left; region 0 is its left end."""
+
+    def __init__(self, d, x, y, length, width=UNIT):
+        self.d = d
+        self.x, self.y, self.top = x, y, y + width
+        self.right = x + 2 * SD + length
+        self.regions = [(x, x + SD), (x + SD + length, self.right)]
+        d.rect("diff", x, y, self.right, self.top)
+        d.rect("poly", x + SD, y - EDGE, x + SD + length, self.top + EDGE)
+
+    def pad(self, index):
+        low, high = self.regions[index]
+        d = self.d
+        d.cuts("licon", low + 80, self.y + 60, high - 80, self.top - 60)
+        d.rect("li", low + 60, self.y + 45, high - 60, self.top - 45)
+        d.cuts("mcon", low + 80, self.y + 60, high - 80, self.top - 60)
+        return d.rect("m1", low + 60, self.y + 45, high - 60, self.top - 45)
+
+    def tab(self, x):
+        """Poly contact over the gate's upper edge at x."""
+        y = self.top + 335
+        self.d.rect("poly", x - 135, self.top, x + 135, y)
+        return poly_contact(self.d, x, y)
+
+
+def side_tab(d, strip, y):
+    """Poly contact right of a long gate, at height y within it."""
+    x = strip.right + 320
+    d.rect("poly", strip.right, y - 165, x, y + 165)
+    return poly_contact(d, x, y)
+
+
 def poly_contact(d, x, y, metal=True):
     d.rect("poly", x - 135, y - 165, x + 135, y + 165)
     d.rect("licon", x - 85, y - 85, x + 85, y + 85)
@@ -280,27 +313,48 @@ def cascodes(d, units, pads):
     return strips, ins, outs, feed
 
 
-def loose_pmos(d, outs):
-    """xphold, xpleak and xpdischarge left of the cascodes, xpok right of them."""
-    y = CASCODE_Y - SD
-    hold = Strip(d, cascode_x(0) - 2790, y, [500], 1000)
-    leak = Strip(d, hold.x - 1250, y, [500])
-    discharge = Strip(d, leak.x - 1250, y, [1000])
-    ok = Strip(d, cascode_x(8) + 2500, y, [20000])
-    for strip in (hold, leak, discharge, ok):
-        strip.gate(0)
-    implant(d, "p", [hold, leak, discharge, ok])
-    pads = {name: (strip.pad(0), strip.pad(1)) for name, strip in
-            (("xphold", hold), ("xpleak", leak), ("xpdischarge", discharge), ("xpok", ok))}
+# nmos of the hold output left of the cascodes, each under its pmos; xpreleased sits 290 nm to the
+# right of xnreleased, which keeps its gate contact where release arrives, nm
+RELEASED_X = cascode_x(0) - 2500
+BUFFER_X = RELEASED_X - SPACED
+HOLD_X = BUFFER_X - 1540
+NBIAS_RISER = HOLD_X - 3140
 
-    # release reaches the hold driver's gate under the release cascode
-    gate = hold.tab(0, "right", "bottom")
+
+def loose_pmos(d, outs):
+    """The hold output's pmos, xpleak and xpdischarge left of the cascodes, xpok right of them."""
+    y = CASCODE_Y - SD
+    strips = {
+        "xpreleased": Strip(d, RELEASED_X + 290, y, [1000]),
+        "xpreleased_buffer": Strip(d, BUFFER_X, y, [4000]),
+        "xphold": Strip(d, HOLD_X - 290, y, [500], 1000),
+        "xpleak": Strip(d, HOLD_X - 1540, y, [500]),
+        "xpdischarge": Strip(d, HOLD_X - 2790, y, [1000]),
+        "xpok": Strip(d, cascode_x(8) + 2500, y, [20000]),
+    }
+    for strip in strips.values():
+        strip.gate(0)
+    implant(d, "p", list(strips.values()))
+    pads = {name: (strip.pad(0), strip.pad(1)) for name, strip in strips.items()}
+
+    # release reaches the first inverter's gate under the release cascode
+    gate = strips["xpreleased"].tab(0, "right", "bottom")
     x, y = mid(outs["prelease"])
     vline(d, "m1", x, y, mid(gate)[1])
     hline(d, "m1", mid(gate)[1], x, mid(gate)[0])
-    gates = {"xphold": gate, "xpleak": leak.tab(0, "left", "bottom"),
-             "xpdischarge": discharge.tab(0, "left", "bottom"), "xpok": ok.tab(0, "left", "bottom")}
-    return {"xphold": hold, "xpleak": leak, "xpdischarge": discharge, "xpok": ok}, pads, gates
+    gates = {"xpreleased": gate, "xphold": strips["xphold"].tab(0, "right", "top"),
+             "xpleak": strips["xpleak"].tab(0, "left", "bottom"),
+             "xpdischarge": strips["xpdischarge"].tab(0, "left", "bottom"),
+             "xpok": strips["xpok"].tab(0, "left", "bottom")}
+
+    # released_n across to the buffer's gate, released back over to the hold driver's
+    released_n = mid(pads["xpreleased"][1])
+    gates["xpreleased_buffer"] = side_tab(d, strips["xpreleased_buffer"], released_n[1])
+    hline(d, "m1", released_n[1], mid(gates["xpreleased_buffer"])[0], released_n[0])
+    released = mid(pads["xpreleased_buffer"][1])
+    hold_gate = mid(gates["xphold"])
+    path(d, "m1", [hold_gate, (hold_gate[0], released[1]), released])
+    return strips, pads, gates
 
 
 def pmos_well(d):
@@ -325,8 +379,8 @@ def pmos_well(d):
     bottom = ring.sides["bottom"][3]
 
     # sources and gates tied to vdd5 at the ring
-    for name in ("xphold", "xpleak"):
-        vline(d, "m1", loose[name].centre(), mid(loose_pads[name][0])[1], bottom)
+    for name, step in (("xpreleased", -90), ("xpreleased_buffer", 0), ("xphold", 0), ("xpleak", 0)):
+        vline(d, "m1", loose[name].centre() + step, mid(loose_pads[name][0])[1], bottom)
     vline(d, "m1", mid(gates["xpdischarge"])[0], mid(gates["xpdischarge"])[1], bottom)
     hline(d, "m1", mid(gates["xpleak"])[1], mid(gates["xpleak"])[0], loose["xpleak"].centre())
     return {"outs": outs, "ins": ins, "feed": feed, "loose_pads": loose_pads, "gates": gates, "ring": ring}
@@ -342,6 +396,8 @@ VDD18_RING = (38500, -23300, 41800, -19830)
 GOOD_TRACK = -18500
 HOLD_TRACK = -23900
 KICK_SPLIT = 1100
+BUFFER_TOP = -19000
+STARVE = (-3350, -24800)
 LEFT = -3900
 RIGHT_VSS = 31140
 
@@ -356,9 +412,13 @@ def standing(d, x, lengths, width=UNIT, bottom=ROW_BOTTOM):
 
 
 def short_nmos(d):
-    """The detector's short nmos, each under the well branch that feeds it."""
+    """The detector's short nmos, each under the well branch that feeds it, and xnstarve lying
+    under the hold output."""
     n = {
-        "xnhold": hanging(d, 16940, [500]),
+        "xnhold": hanging(d, HOLD_X, [500]),
+        # hung higher than the row, to leave room for xnstarve below
+        "xnreleased_buffer": hanging(d, BUFFER_X, [4000], top=BUFFER_TOP),
+        "xnreleased": hanging(d, RELEASED_X, [1000]),
         "xnforce": hanging(d, 18190, [1000]),
         "xnrelease": hanging(d, 19440, [4000]),
         "xnsense_shift": hanging(d, 20690, [4000]),
@@ -381,14 +441,22 @@ def short_nmos(d):
             strip.gate(index)
     for strip in p.values():
         strip.gate(0)
-    implant(d, "n", list(n.values()))
+    # drain at the right end, under xnreleased's source
+    starve = Lying(d, *STARVE, 20000)
+    implant(d, "n", list(n.values()) + [starve])
+    buffer = n["xnreleased_buffer"]
+    d.rect("nsdm", buffer.x - 125, starve.top, buffer.right + 125, buffer.y)
     implant(d, "p", list(p.values()))
     n.update(p)
     # the long shared node takes its contact on xncascode_follow's side
     pads = {name: [strip.pad(index, name == "xncascode_follow" and index == 1) for index in range(len(strip.regions))]
             for name, strip in n.items()}
+    pads["xnstarve"] = [starve.pad(0), starve.pad(1)]
     tabs = {
         "xnhold": n["xnhold"].tab(0, "right", "top"),
+        "xnreleased_buffer": side_tab(d, n["xnreleased_buffer"], mid(pads["xnreleased"][1])[1] - 150),
+        "xnreleased": n["xnreleased"].tab(0, "right", "top"),
+        "xnstarve": starve.tab(NBIAS_RISER),
         "xnforce": n["xnforce"].tab(0, "left", "bottom"),
         "xnrelease": n["xnrelease"].tab(0, "right", "bottom"),
         "xnsense_shift": n["xnsense_shift"].tab(0, "right", "top"),
@@ -432,10 +500,22 @@ def wire_short(d, well, pads, tabs):
     row = mid(top["xnrelease"])[1]
     over = mid(tabs["xnhold"])[1]
 
-    # hold and release
-    drop(d, loose["xphold"][1], top["xnhold"])
+    # release
     drop(d, outs["prelease"], top["xnrelease"])
-    path(d, "m1", [mid(top["xnrelease"]), (mid(top["xnforce"])[0], row), (mid(top["xnforce"])[0], over), mid(tabs["xnhold"])])
+    path(d, "m1", [mid(top["xnrelease"]), (mid(top["xnforce"])[0], row), (mid(top["xnforce"])[0], over), mid(tabs["xnreleased"])])
+
+    # released_n, released and hold, each dropped from its pmos drain
+    for upper, lower in (("xpreleased", "xnreleased"), ("xpreleased_buffer", "xnreleased_buffer"), ("xphold", "xnhold")):
+        x = (max(loose[upper][1][0], top[lower][0]) + min(loose[upper][1][2], top[lower][2])) // 2 // 5 * 5
+        drop(d, loose[upper][1], top[lower], x)
+    released_n = mid(top["xnreleased"])
+    buffer_gate = mid(tabs["xnreleased_buffer"])
+    hline(d, "m1", buffer_gate[1], buffer_gate[0], released_n[0])
+    hline(d, "m1", over, mid(tabs["xnhold"])[0], mid(top["xnreleased_buffer"])[0])
+
+    # starve
+    source = mid(bottom["xnreleased"])
+    path(d, "m1", [source, (source[0], mid(top["xnstarve"])[1]), mid(top["xnstarve"])])
 
     # sense_shift diode and sense
     drop(d, outs["pthird"], top["xnsense_shift"])
@@ -503,7 +583,7 @@ def wire_short(d, well, pads, tabs):
     vline(d, "m2", held_gate[0], HOLD_TRACK, held_gate[1])
 
     # vss stubs, stepped away from a gate contact beside the source
-    for name, step in (("xnhold", 0), ("xnforce", 90), ("xnrelease", -90), ("xnsense_clamp2", 0), ("xnsink", 0),
+    for name, step in (("xnhold", 0), ("xnreleased_buffer", 0), ("xnstarve", 0), ("xnforce", 90), ("xnrelease", -90), ("xnsense_clamp2", 0), ("xnsink", 0),
                        ("xnheld", 90), ("xnnot_ready", 90)):
         vline(d, "m1", mid(bottom[name])[0] + step, mid(bottom[name])[1], VSS_BAR)
     vline(d, "m1", mid(top["xnready"])[0] + 90, mid(top["xnready"])[1], NMOS_TOP - 225)
@@ -725,9 +805,12 @@ def connect(d, well, short, pads, tabs, tops, bottoms, nbias_tab, vdd18_tab, wid
 
     # nbias: xpdischarge, the nbias sheet and xnwide_cascode's gate
     discharge = mid(loose["xpdischarge"][1])
-    riser = discharge[0] - 560
+    riser = NBIAS_RISER
     hline(d, "m1", discharge[1], discharge[0], riser)
     via(d, riser, discharge[1], "m1", "m2")
+    starve = mid(tabs["xnstarve"])
+    hline(d, "m1", starve[1], starve[0], riser)
+    via(d, riser, starve[1], "m1", "m2")
     vline(d, "m2", riser, discharge[1], NBIAS_TRACK)
     via(d, riser, NBIAS_TRACK, "m2", "m3")
     gate = mid(tabs["xnwide_cascode"])

@@ -123,8 +123,16 @@ xnrelease release sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 
 xnforce release kick vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ holds release low, and so hold high, while kick is up; only the unit flows against it
 
 * hold output
-xphold hold release vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ two clamp inputs and wire, about 25 fF, in a few ns
-xnhold hold release vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum
+* release slews at nanoamperes, so the pull-down of its first inverter is starved by one nbias unit,
+* and the inverter draws no more than that while release crosses; the two stages after it see a fast
+* edge. The pull-up is left whole so that hold is high from the first volt of a vdd5 ramp
+xpreleased released_n release vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xnreleased released_n release starve vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xnstarve starve nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xpreleased_buffer released released_n vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ weak, so its own crossing of the starved edge stays short
+xnreleased_buffer released released_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xphold hold released vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ two clamp inputs and wire, about 25 fF, in a few ns
+xnhold hold released vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ minimum
 
 * vdd5 level
 * level stops following vdd5 at two four-unit diodes, about 2.3 V, and xpok then turns on about
