@@ -42,8 +42,10 @@ figures for every corner, and each run's deck and log stay under build/crossings
 Results
 -------
 
-The figures below come from ``make crossings``, run on 2026-12-22 after the hold detector repair and with the drawn
-stage extracted (the crossings configuration carries the stage's layout key, as the sign-off configuration does).
+These results predate the drawing of the level shifter, gate driver and hold detector. tb/crossings.toml now
+carries the layout keys of all four cells, but ``make crossings`` has not been rerun on them, so the figures below
+are of the schematics. The figures come from ``make crossings``, run on 2026-12-22 after the hold detector repair
+and with the drawn stage extracted (the crossings configuration carries the stage's layout key, as the sign-off configuration does).
 They are without mismatch. A block works at a crossing when every figure with a limit meets it.
 
 Level shifter

@@ -20,8 +20,9 @@ the gates in the 4 V state while vdd18 is absent, and holds the sequencer in res
 rails are good. Power-down (pd) also parks the stage, so the element is held at 0.8 of vdd5 through sleep, wake and
 supply ramps in any order.
 
-The output stage is a drawn hard macro cell. The level shifters, gate driver and hold detector are hand-written
-SPICE subcircuits, simulated as schematics with junction areas and estimated wire loads.
+Each of the four blocks (level shifter, gate driver, output stage and hold detector) is a hand-written SPICE
+subcircuit and a drawn cell, and every figure of the analog macro is simulated on the cells as extracted from their
+layouts. Only the few nets that run between the cells carry estimated wire loads until the macro is assembled.
 
 Block diagram
 -------------
@@ -371,8 +372,19 @@ characteristics table gives them over the five corners with 10 mismatch samples 
 
 ready18 rises at 3.55 to 3.95 V of vdd5 over the five corners with mismatch (ready_level), below the 4.5 V minimum
 of the rail, so on a slow vdd5 ramp the sequencer can leave reset before vdd5 is in range. The characteristics
-hold with vdd5 in range only, and transitions on a partial rail were not characterised. At the crossing ss_cold with vdd5 at 5.5 V (run outside the
-locked corners) ready18 rose at 4.15 V.
+hold with vdd5 in range. On the drawn detector the ready level is highest at ss with the rail at 5.5 V and vdd18
+at 1.62 V, which the hold detector's own configuration holds to 4.2 V with 10 samples (4.125 V worst before the
+starved hold output was added).
+
+Between the ready level and 4.5 V the macro works, with the figures of Partial rail, which come from ``make
+partial-rail``: the dead time with 10 mismatch samples at tt, ss_cold and ff_hot and the transitions at ss_cold and
+ss_hot, all with vdd5 at 3.5 V on the extracted blocks. There the dead time stays at 1.11 ns or more over 10
+samples at each corner, every transition completes within 6.90 ns, the level settles within 0.65 mV, and the
+outputs pass their rails by at most 118 mV. These are records, not guaranteed characteristics.
+
+The hold output follows release through a first inverter whose pull-down is starved by one bias unit, so the
+detector draws only a short pulse of current at each release and assert edge of hold instead of conducting while
+release crosses the middle of the rail. The charge of that pulse is held to 20 pC by the row hold_crowbar.
 
 Gate drive past 5.5 V
 ---------------------
@@ -389,7 +401,9 @@ Crossings
 
 Each block's shortest testbench was also run once, without mismatch, at seven crossing corners that the
 specification's ranges allow (slow and cold at vdd5 5.5 V with either vdd18, fast and hot at vdd5 4.5 V, and the
-passives against the transistors at both process extremes). Every block met its figures there. The figures are in Crossing corners, section Results.
+passives against the transistors at both process extremes). Every block met its figures there in the run of
+Crossing corners, which was made with only the output stage drawn. The crossings have not yet been rerun on the
+four drawn cells (``make crossings`` now simulates them extracted). The figures are in Crossing corners, section Results.
 
 Sequencer
 ---------
@@ -410,8 +424,22 @@ transistors, and it is compared with them on the energy of one 100 us period of 
 row model_energy). The model gives energy and levels. Its transition times, dead times and overshoot are not
 fitted. The equations, fit and records are in Verilog-A model.
 
-Output stage layout
--------------------
+Layout
+------
+
+Every block is a cell of its own, drawn by a short klayout.db script from a shared set of drawing primitives (a
+multi-finger device with its guard ring, a via stack), with every port labelled on metal in the top cell. Each cell
+passes DRC in KLayout's and Magic's rules and LVS (Magic and netgen) in its own sign-off configuration, which also
+simulates it alone as extracted. The Drawn blocks table gives each cell's area, its extracted wiring capacitance
+and the rows of its own configuration.
+
+The level shifter draws its input pair and its cross-coupled pair as mirror images about the cell's axis, with
+dummies at the row ends, and keeps its 1.8 V input devices in an n-well of their own on vdd18, outside the
+thick-oxide marker. The gate driver draws the chains of side A and side B alike, one over the other, with each
+feedback inverter beside the last-stage input that it reads and the outputs on the edge that faces the stage. The
+hold detector draws its 36 mirror units in one interleaved row with dummies at both ends, the 16-unit device around
+its one-unit partner in a common-centroid block, the long NMOS units in one row, and its two MIM capacitors over
+the rows.
 
 The stage cell holds the four switches as multi-finger devices with their gates strapped at both finger ends, each
 in its own guard ring, the four last driver stages beside the gates that they drive, and a 1 pF MOS capacitor from
@@ -422,6 +450,18 @@ metal 4. The cell is 48.8 by 49.4 um (2409 um2). DRC and LVS are clean in the st
 
    Output stage layout, drawn by layout/stage.py (KLayout rendering of build/gds/stage.gds).
 
+.. figure:: lvlshift_layout.png
+
+   Level shifter layout, drawn by layout/lvlshift.py.
+
+.. figure:: gatedrv_layout.png
+
+   Gate driver layout, drawn by layout/gatedrv.py.
+
+.. figure:: holddet_layout.png
+
+   Hold detector layout, drawn by layout/holddet.py.
+
 Not met, not built and not checked
 ----------------------------------
 
@@ -430,12 +470,12 @@ level that later work adds is not built.
 
 These were not checked:
 
-- The hold detector, level shifters and gate driver are simulated as schematics with estimated wire loads. Only
-  the output stage is drawn and extracted.
+- The cells are not yet placed together: the nets between them (hold, the shifter outputs and the driver
+  outputs) carry estimated wire loads of 5 to 10 fF, and no top-level DRC or LVS exists.
 - The routed sequencer's layout is not checked by DRC or LVS, and the sequencer and the analog macro are not yet
   placed together.
-- An 11 uA crowbar spike in the hold detector's hold inverter, seen in one mid-design run at ss_hot, was not rerun
-  on the final netlist.
+- The gate driver's own configuration drives the stage's schematic, not its extraction. The macro's rows
+  simulate the four extracted cells together.
 - Transition times, settled levels and energies are given without mismatch. Mismatch is sampled in the rows that
   ask for it (dead time, skew, rail charge, excursions, sleep current and the hold detector).
 - The 3% difference between a 64-symbol burst on the model and the sum of the model's per-transition energies was

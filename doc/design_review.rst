@@ -196,3 +196,13 @@ four-level mode, the stepped edges and the sequencer's clock gate are entered wi
        latch wiring, Level shifter input coupling.
      - Rows lvlshift_rail_to_rail and its corners row, and the macro's side_skew, wake_to_edge and dead-time
        rows on the extracted shifters.
+   * - With the drawn gate driver (504 fF of wiring), the dead time roughly doubled, the on-going gates of the two
+       sides split by up to 0.15 ns, the open pair drifted on the channel charge of the breaking switches, and
+       outb dipped 402 mV below ground at ff_cold in both-side moves. The 3-to-5 charge rose to 82.16 pC against
+       82.5 pC.
+     - risks the excursion rows and blocks rail_charge_3to5
+     - The feedback inverters are short (l 0.5 um) and twice as wide, since the drawn tracks now set most of the
+       confirmation delay, and go_b's PMOS is wider to match go_a's pass gate. Notes: Gate driver feedback
+       wiring, Gate driver timing in the macro.
+     - Rows outb_excursion_handover, outa_excursion_handover, side_skew, rail_charge_3to5, no_overlap and
+       deadtime_all_transitions on the extracted cells, and gatedrv_no_overlap_corners.

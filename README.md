@@ -11,7 +11,8 @@ The 4 V and 1 V rails are supplied from outside at 0.8 and 0.2 of the 5 V rail. 
 and the 5 V rail, and the only level translation is one 1.8 V to 5 V shift per side. Side B is taken from its
 shifter's complementary output, so in 3-to-5 and 5-to-3 both shifters launch on the same kind of edge, and the gate
 driver turns both off-going switches off on one edge and both on-going switches on together once both are seen
-off. The output stage is drawn (layout/stage.py), and every bench simulates it as extracted from that layout.
+off. All four blocks are drawn (layout/stage.py, lvlshift.py, gatedrv.py and holddet.py, on the shared primitives
+of layout/primitives.py), and every bench of the macro simulates them as extracted from their layouts.
 
 ```
  clk, pd, sym[1:0]                          vdd18         vdd5  v4  v1
@@ -93,35 +94,51 @@ well-tap fault was caught by LVS.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the sequencer's Icarus image, the stage's GDS (build/gds/stage.gds, from layout/stage.py with KLayout's Python module) and the compiled model (build/model/coupledpulser.osdi, OpenVAF) |
+| `make` | builds the sequencer's Icarus image, the four cells' GDS (build/gds/CELL.gds, from layout/CELL.py with KLayout's Python module) and the compiled model (build/model/coupledpulser.osdi, OpenVAF) |
 | `make test` | pytest tests of the energy measurement, the rawfile reader and the model's gate charge; CI calls it |
 | `make sim BENCH=handover CORNER=ff_cold` | one bench at one corner |
-| `make signoff` | the whole sign-off of both configurations |
+| `make signoff` | the whole sign-off of every configuration in signoff/ |
 | `make burst` | the standard burst on transistors at tt, plotted to doc/burst.png |
 | `make plots` | the datasheet's transition, energy, wake and ramp plots |
 | `make model-burst`, `make model-sweep` | a 64-symbol burst and the pattern-power sweep on the fitted model (doc/power_period.png), outside CI |
 | `make ramps-long` | every supply order with 100 us ramps at ss_cold and ff_hot on transistors, outside CI (tb/records.toml) |
 | `make crossings` | each block's shortest bench at the crossing corners of tb/crossings.toml, outside CI |
-| `make layout-png` | doc/stage_layout.png from the GDS |
+| `make partial-rail` | dead time and transitions with vdd5 at 3.5 V on the extracted blocks, outside CI (doc/partial_rail.rst) |
+| `make layout-png` | doc/CELL_layout.png of each drawn cell from its GDS |
 | `make datasheet LABEL="..."` | the datasheet's characteristics tables (doc/characteristics.rst, generated) from the last whole sign-off run |
 
 The plot below is from `make burst` at tt on commit 4aab0ab, with the extracted stage.
 
 ![Standard burst at tt](doc/burst.png)
 
-## Output stage layout
+## Layout
 
-The stage cell holds the four switches as multi-finger g5v0d10v5 devices with their gates strapped at both finger
-ends, each in its own guard ring (n-tap on vdd5 around each PMOS, p-tap on vss around each NMOS), the four last
-driver stages beside the gates that they drive, and the output hold capacitor. outa and outb run on metal 3, vdd5
-and vss on metal 4. The cell is 48.8 x 49.4 um (2409 um2) with 439 fF of extracted wiring.
+Each block is a cell drawn by its own klayout.db script on the primitives of layout/primitives.py (a multi-finger
+device with its guard ring, a guard ring, a via stack), with every port labelled on metal in the top cell. Each
+cell has its own sign-off configuration of kind analog: DRC in KLayout's and Magic's rules, LVS by Magic and
+netgen, and one or more rows on the cell alone as extracted. In signoff/coupledpulser.toml the four layout keys make
+every bench simulate the extracted cells inside the analog top, and `signoff sim` names no analog block as a
+schematic. The figures below are from each configuration's whole run on 2026-12-23 before the CI run, on the
+drawings as committed for lvlshift and stage, and before the last resizing of the gate driver and the hold
+detector's new hold output for those two.
 
-signoff/stage.toml judges the drawn stage on its own: DRC in KLayout's and Magic's rules, LVS by Magic and netgen,
-and the transition row on the stage driven by the gate driver's schematic at tt, ss_hot and ff_cold. Its planted
-fault ties the 4 V switch's guard ring to v4, which LVS must catch. In signoff/coupledpulser.toml the stage's layout
-key makes every bench simulate the extracted stage inside the analog top.
+| Cell | Configuration | Area (um2) | Wiring (fF) | Own rows, 10 samples at each corner of the configuration | Planted fault |
+|---|---|---|---|---|---|
+| stage | signoff/stage.toml | 2409 | 439 | stage_transition_time | p4 guard ring on v4, caught by LVS |
+| lvlshift | signoff/lvlshift.toml | 1266 | 132 | lvlshift_rail_to_rail (locked, tt), lvlshift_rail_to_rail_corners | |
+| gatedrv | signoff/gatedrv.toml | 4138 | 504 | gatedrv_no_overlap (locked, tt), gatedrv_no_overlap_corners | feedback inverter reading pre_p5, caught by LVS |
+| holddet | signoff/holddet.toml | 5102 | 458 | holddet_current (locked, tt), holddet_current_corners, holddet_ready_level, holddet_release_level | |
+
+The locked rows of the three newer configurations ask for 10 samples without naming corners, which signoff
+samples at tt alone, so each configuration carries a row of its own with the same figure and limit at every one of
+its corners. The circuit faults of the models configuration (lvlshift_cross_diode, gatedrv_confirm_skipped and
+holddet_kick_open) now make their slip in the schematic and in the layout script alike, so that the patched copy
+still matches in LVS and the fault is simulated on the extracted cell.
 
 ![Output stage layout](doc/stage_layout.png)
+![Level shifter layout](doc/lvlshift_layout.png)
+![Gate driver layout](doc/gatedrv_layout.png)
+![Hold detector layout](doc/holddet_layout.png)
 
 ## Tools
 
@@ -136,9 +153,9 @@ signoff/pending turn a failure into SIGNOFF OPEN, which CI accepts, and CI print
 The rawfile reader (python/coupledpulser/rawfile.py) is the project's own. spicelib's RawRead reads these files
 too, but it is licensed under GPL-3.0 and brings in SciPy and psutil, which the project does not otherwise need.
 
-`bash .ci/run` installs the Python packages, builds the Icarus image, the stage's GDS and the model from source,
-runs `make test`, then `signoff run` on each configuration in signoff/ (the macro's models configuration and the
-drawn stage's analog configuration). The sequencer's flow runs inside the models configuration as the seq_flow
+`bash .ci/run` installs the Python packages, builds the Icarus image, the four cells' GDS and the model from
+source, runs `make test`, then `signoff run` on each configuration in signoff/ (the macro's models configuration
+and the four drawn cells' analog configurations). The sequencer's flow runs inside the models configuration as the seq_flow
 bench, beside the analog benches.
 
 ## Benches
@@ -182,7 +199,7 @@ benches and three of the faults, took 15 min.
 
 The datasheet (doc/datasheet.rst) is the reference manual. doc/model.rst describes the Verilog-A model, its fit
 and its long records, doc/sequencer.rst the sequencer with its testbench, reset test and flow, doc/records.rst the
-100 us supply ramps, doc/design_review.rst the design review of the plan and of the first circuit,
+100 us supply ramps, doc/design_review.rst the design review of the plan, of the first circuit and of the macro as built,
 doc/hv_original.rst what changed from the high-voltage original, doc/crossings.rst the runs at the crossing
-corners, and doc/notes/ one note for each design attempt that failed. The per-transition energy follows
+corners (not yet rerun on the drawn cells), doc/partial_rail.rst the runs with vdd5 at 3.5 V, and doc/notes/ one note for each design attempt that failed. The per-transition energy follows
 Integrated Differential Three-Level High-Voltage Pulser Output Stage for CMUTs (Section III.A, equations 3 to 5).

@@ -17,3 +17,9 @@ Size changes that leave the thresholds alone were tried in the same way: xcgood 
 The last unit of the sense stack, xnsense7, is half a unit (0.42/10 um), and xcgood is 2 by 2 um (about 9 fF). The stronger stack releases on an earlier part of the overshoot's tail at the lowest vdd18, at the cost of a release level about 20 mV lower, and the smaller capacitor lets good rise sooner. With vdd18 up and the 5 V rail ramped in 1 us or 0.1 us at tt, ff_hot and ss_cold_high_rail, good now peaks at 0.25 V in the first 3 us (0.16 V with 20 fF), and ready18 rises only 14 to 24 us after the rail has reached its top.
 
 The final `signoff run signoff/holddet.toml -j 2` ended in SIGNOFF PASS, with the ready level from 4.084 to 4.125 V at ss_cold_high_rail and at most 3.94 V at the other corners, and the release level from 1.314 to 1.378 V. A scratch configuration with the extracted netlist as its schematic gave, over ten samples at ff_cold, ss_hot, tt and ff_hot, a release level of at least 1.300 V against the 1.25 V of the release floor row, an assert level of at least 1.118 V and a hysteresis of 176 to 217 mV.
+
+## Hold output stages
+
+The starved hold output (xpreleased and xnreleased, the 0.42/4 buffer and the hold inverter) is drawn in three columns left of the cascodes, each NMOS under its PMOS. The first inverter takes the old hold inverter's place, so release reaches its gates over the same wiring, and xnstarve lies along x under the three NMOS with its drain below xnreleased's source. On the drawing of commit ae5566d, `signoff run signoff/holddet.toml -j 2` ended in SIGNOFF PASS with the ready level from 4.105 to 4.192 V at ss_cold_high_rail (sample 6 highest), which leaves 8 mV to the limit, and the release level at most 1.396 V.
+
+Without mismatch at ss_cold_high_rail the ready level rose from 4.101 to 4.140 V on the extracted detector, against 4.024 to 4.049 V on the schematic. Scratch runs of the extracted netlist with the wiring capacitance of some nets removed moved it down by 6 mV for released_n, released and starve together, and by 13 mV for nbias (8 mV before), which now also carries xnstarve's gate poly. The rest of the rise comes with the circuit. A further change of the detector that delays release or good should be checked against this row first.
