@@ -10,6 +10,7 @@ ROW_GAP = 1200
 WELL_JOIN = 700
 MARGIN = 300
 TRACK = 360
+TRACK_LEAST = 700
 PITCH = 660
 RISER = 300
 SPINE_GAP = 700
@@ -284,7 +285,11 @@ class Pair:
                 d.rect("via1", tie - 75, middle - 75, tie + 75, middle + 75)
                 d.rect("m2", tie - RISER // 2, min(middle, centre) - 185, tie + RISER // 2, max(middle, centre) + 185)
                 d.rect("via2", tie - 100, centre - 100, tie + 100, centre + 100)
-            box = d.rect("m3", spans[net][0], centre - TRACK // 2, spans[net][1], centre + TRACK // 2)
+            # a track between two close pins is lengthened to the least metal 3 area (0.24 um2)
+            left, right = spans[net]
+            grow = max(0, TRACK_LEAST - (right - left))
+            left, right = left - (grow // 2 + 4) // 5 * 5, right + (grow // 2 + 4) // 5 * 5
+            box = d.rect("m3", left, centre - TRACK // 2, right, centre + TRACK // 2)
             if net in OUTPUTS:
                 d.label("m3", net, (box[2] - 400, box[1], box[2], box[3]))
         return centres

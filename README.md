@@ -33,6 +33,14 @@ The datasheet (doc/datasheet.rst) describes the macro as a reference manual: pin
 conditions, and the electrical characteristics over the corners, each figure with its source (Verilog-A model,
 schematic, or transistors with the stage extracted) and the run that made it.
 
+The level shifter, gate driver and hold detector are now drawn, and every bench of the models configuration
+simulates all four cells extracted. The whole sign-off of that circuit has not yet completed on a clean clone: a CI
+run of commit ae5566d was started on 2026-12-23 and had finished only its burst, transitions and handover benches
+when this was written. Its handover runs, with all four cells extracted, gave at every corner with 10 samples a
+3-to-5 charge of at most 81.6 pC (ff_hot), outb at most 161 mV below ground (ff_cold), a side skew of at most
+0.083 ns (ff_hot) and dead times of at least 0.63 ns (ff_cold), read from the run logs. The table below is still
+that of the previous circuit, with only the stage drawn.
+
 The table is signoff's spec/table.md from the CI run of commit 488c0bd on a clean clone with an empty HOME,
 2026-12-22, at the five corners of the locked limits with fixed-seed mismatch where a row asks for it. Both
 configurations ended in SIGNOFF PASS. The Netlist column says what was simulated. "extracted stage" means the output
@@ -188,6 +196,11 @@ of the models configuration took together, faults apart.
 
 lvlshift_unit judges no row and is run by hand or at the crossings. stage_unit holds the drawn stage's own row in
 signoff/stage.toml.
+
+The bench times above are from the circuit with only the stage drawn. With all four cells extracted a handover run
+took about 2.5 min of wall time in the CI run of commit ae5566d, with 8 runs and two other simulations sharing the
+8 cores, against 28 s before, so CI's time and each bench's share for the drawn cells are still to be measured on
+a run of its own.
 
 The whole CI run of commit 488c0bd on a clean clone took 20 min on 8 cores on 2026-12-22: signoff reported 915 s
 for the rows of the models configuration and 255 s for its four planted faults, and the stage's configuration took
