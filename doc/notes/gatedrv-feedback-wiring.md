@@ -69,5 +69,5 @@ for the gate driver. That budget is not a limit of the specification, and the de
 margin. The skew between the on-going gates of the two sides in 3-to-5 and 5-to-3 grows from at most 0.072 ns to
 0.147 ns, against the 0.2 ns limit of the macro's handover row. The wiring of go_a and go_b is alike, but side B's
 make path is the more sensitive to load. With the common make gate in its own row pair (tt, sample 1, the same
-way of removing wiring as above), the go_b wiring alone moved the 3-to-5 skew by 0.15 ns and go_a's by 0.04 ns. The unit testbench drives the stage's schematic, so the handover row with every block drawn
-has still to be run.
+way of removing wiring as above), the go_b wiring alone moved the 3-to-5 skew by 0.15 ns and go_a's by 0.04 ns. The unit testbench drives the stage's schematic. The handover rows with every block drawn, and the
+drawing and sizes that replaced the ones described here, are in Gate driver handover timing with drawn wiring.

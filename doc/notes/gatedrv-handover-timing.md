@@ -62,23 +62,35 @@ sample, and the nmos of that inverter stays at 1, because only the rising edge o
 
 ## Result
 
-Attempt 5 is the drawn block. Each corner was run as `signoff sim signoff/coupledpulser.toml handover --corner
-CORNER --out build/gatedrv2_L3_handover_CORNER -j 2` with 10 mismatch samples and the nominal run.
+Attempt 5 first failed DRC. Where a net met its metal 4 trunk at its only pin, the script drew a 0.4 um stub of
+track, below the least metal 3 area of 0.24 um2 (KLayout m3.6 at 6 places, Magic met3.6). Such a track is now
+lengthened to that area, which adds 0.25 fF of wiring and changes no figure below by more than its last digit.
+The drawn block has 269 fF of wiring on its signal nets and 429 fF in all, and covers 3355 um2 against 4138 um2
+before.
+
+Each corner was run as `signoff sim signoff/coupledpulser.toml handover --corner CORNER --out
+build/gatedrv2_L3_handover_CORNER -j 2` with 10 mismatch samples, on the drawing before the metal 3 repair. The
+runs at tt and ss_cold, and the dead-time run below, already had the hold detector extracted as well.
 
 | Row | Limit | ff_cold | ff_hot | tt | ss_cold | ss_hot |
 |---|---|---|---|---|---|---|
-| outb_excursion_handover (mV) | at most 300 | 161.1 | 143.3 | TT_OUTB | 53.9 | 52.2 |
-| outa_excursion_handover (mV) | at most 300 | 106.6 | 107.4 | TT_OUTA | 88.4 | 89.0 |
-| rail_charge_3to5 (pC) | at most 82.5 | 81.54 | 81.66 | TT_Q | 66.03 | 66.12 |
-| side_skew (ns) | at most 0.2 | 0.077 | 0.083 | TT_SKEW | 0.060 | 0.065 |
-| no_overlap (ns) | at least 0 | 0.629 | 0.703 | TT_DT | 0.875 | 0.997 |
+| outb_excursion_handover (mV) | at most 300 | 161.1 | 143.3 | 54.7 | 53.9 | 52.2 |
+| outa_excursion_handover (mV) | at most 300 | 106.6 | 107.4 | 92.8 | 88.4 | 89.0 |
+| rail_charge_3to5 (pC) | at most 82.5 | 81.54 | 81.66 | 73.81 | 66.03 | 66.12 |
+| side_skew (ns) | at most 0.2 | 0.077 | 0.083 | 0.067 | 0.060 | 0.065 |
+| no_overlap (ns) | at least 0 | 0.629 | 0.703 | 0.762 | 0.875 | 0.997 |
 
-DEADTIME_PARAGRAPH
+After the metal 3 repair, `signoff run signoff/gatedrv.toml -j 3` ended in SIGNOFF PASS, with zero DRC errors, an
+LVS match, its three rows met and its layout fault caught.
+
+`signoff sim signoff/coupledpulser.toml deadtime --corner ff_cold,ff_hot,ss_hot,ss_cold,tt --out
+build/gatedrv2_L3_deadtime -j 2` gave dead times of 0.628 ns (ff_cold, sample 7) to 1.477 ns over the eight
+handovers of the six transitions, against 0.48 to 1.30 ns with the schematic driver.
 
 ## Open
 
-The 3-to-5 charge stays above the 81 pC aimed at ff_cold and ff_hot (81.54 and 81.66 pC), although the row holds
-with 0.84 pC of margin. The scaling runs above put the aim beyond what this floorplan can reach, since half of the
+The 3-to-5 charge stays above the 81 pC aimed at ff_cold and ff_hot, although the row holds with more than
+0.8 pC of margin. The scaling runs above put the aim beyond what this floorplan can reach, since half of the
 first drawing's wiring removed still left 81.10 pC at ff_hot. Much of what is left is in the devices' own strips,
 gate bars and risers rather than in the tracks. The side skew stays at 0.06 to 0.08 ns against the schematic's
 0.06 ns, with P5 ahead of N0 in 3-to-5 at the fast corners. The shortest dead time is 0.63 ns at ff_cold, above the
