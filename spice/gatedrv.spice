@@ -9,7 +9,7 @@ XMNB b_n b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.5
 * feedback delay
 * each last-stage input is read back through two inverters as the seen state of its switch
 XMPP5F1 fb_p5_n pre_p5 vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ short and twice minimum width, since the drawn feedback tracks now set most of the confirmation delay
-XMNP5F1 fb_p5_n pre_p5 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ with the drawn wiring this gives 0.6 to 1.4 ns of dead time
+XMNP5F1 fb_p5_n pre_p5 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ with the drawn wiring this gives 0.6 to 1.5 ns of dead time
 XMPP5F2 fb_p5 fb_p5_n vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNP5F2 fb_p5 fb_p5_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPP4F1 fb_p4_n pre_p4 vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

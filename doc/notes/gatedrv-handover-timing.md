@@ -80,8 +80,12 @@ runs at tt and ss_cold, and the dead-time run below, already had the hold detect
 | side_skew (ns) | at most 0.2 | 0.077 | 0.083 | 0.067 | 0.060 | 0.065 |
 | no_overlap (ns) | at least 0 | 0.629 | 0.703 | 0.762 | 0.875 | 0.997 |
 
-After the metal 3 repair, `signoff run signoff/gatedrv.toml -j 3` ended in SIGNOFF PASS, with zero DRC errors, an
-LVS match, its three rows met and its layout fault caught.
+On the repaired drawing the same runs at the two fast corners (`--out build/gatedrv2_final_handover_ff_cold` and
+`build/gatedrv2_final_handover_ff_hot`, hold detector extracted) gave 158.7 and 141.5 mV for outb, 106.7 and
+107.4 mV for outa, 81.55 and 81.66 pC, a side skew of 0.077 and 0.083 ns and dead times of at least 0.629 and
+0.703 ns. `signoff run signoff/gatedrv.toml -j 2 --out build/gatedrv2_final_signoff` ended in SIGNOFF PASS, with
+zero DRC errors, an LVS match, its three rows met (dead time of the unit testbench at least 0.610 ns, ff_cold
+sample 7) and its layout fault caught.
 
 `signoff sim signoff/coupledpulser.toml deadtime --corner ff_cold,ff_hot,ss_hot,ss_cold,tt --out
 build/gatedrv2_L3_deadtime -j 2` gave dead times of 0.628 ns (ff_cold, sample 7) to 1.477 ns over the eight
