@@ -34,11 +34,14 @@ conditions, and the electrical characteristics over the corners, each figure wit
 schematic, or transistors with the stage extracted) and the run that made it.
 
 The level shifter, gate driver and hold detector are now drawn, and every bench of the models configuration
-simulates all four cells extracted. The whole sign-off of that circuit has not yet completed on a clean clone: a CI
-run of commit ae5566d was started on 2026-12-23 and had finished only its burst, transitions and handover benches
-when this was written. Its handover runs, with all four cells extracted, gave at every corner with 10 samples a
-3-to-5 charge of at most 81.6 pC (ff_hot), outb at most 161 mV below ground (ff_cold), a side skew of at most
-0.083 ns (ff_hot) and dead times of at least 0.63 ns (ff_cold), read from the run logs. The table below is still
+simulates all four cells extracted. A CI run of commit ae5566d on a clean clone with an empty HOME (2026-12-23) took 102 min on 8 cores, shared with
+two other simulations for most of that time. In it the models configuration ended in SIGNOFF PASS with all four
+cells extracted: 39 of 39 rows met and 4 of 4 planted faults caught. The hold detector's, level shifter's and
+stage's configurations ended in SIGNOFF PASS. The gate driver's failed DRC on six metal 3 tracks under the least
+area, which commit f567584 lengthens; that configuration's whole run on f567584 then ended in SIGNOFF PASS. Its
+handover runs gave at every corner with 10 samples a 3-to-5 charge of at most 81.6 pC (ff_hot), outb at most
+161 mV below ground (ff_cold), a side skew of at most 0.083 ns (ff_hot) and dead times of at least 0.63 ns
+(ff_cold). The table below is still
 that of the previous circuit, with only the stage drawn.
 
 The table is signoff's spec/table.md from the CI run of commit 488c0bd on a clean clone with an empty HOME,
