@@ -337,9 +337,10 @@ The sequencer's own power is in the Sequencer section.
 Sleep and wake
 --------------
 
-With pd high the stage is parked and the element is held at 0.8 of vdd5 by P4 and N0. The sleep current is the
-sum of the mean currents of all four rails. After pd falls, the first commanded edge completes well inside the
-specification's 100 ns.
+With pd high the stage is parked and the element is held at 0.8 of vdd5 by P4 and N0. The sleep current is the sum
+of the mean currents of all four rails. After pd falls, the first commanded edge completes well inside the
+specification's 100 ns. The characteristics give the wake time at one phase of the clock. A release at another phase
+takes up to one clock period longer, because the sequencer's release takes 25 to 37.5 ns with the phase.
 
 .. figure:: wake.png
 
@@ -351,7 +352,10 @@ Supply ramps
 
 Either supply may ramp first, in any order. While vdd18 is absent the hold detector parks the gates through the
 level shifters' clamp inputs, and while pd is high the sequencer holds both commands low. The output stays within
-50 mV of 0.8 of vdd5 once vdd5 passes 3 V. In CI each order is run with 2 us ramps.
+50 mV of 0.8 of vdd5 once vdd5 passes 3 V. This holds with the stage parked (symbol 0, or pd high) before vdd18
+moves. If vdd18 is lost while the stage holds +1 or -1, the element stays at that level, outside the 50 mV, until
+the hold detector asserts hold some time after vdd18 has gone, and only then parks. Assert pd before vdd18 falls
+where the park must follow at once. In CI each order is run with 2 us ramps.
 
 With 100 us ramps, each order was also run outside CI at ss_cold and ff_hot on the transistors (``make
 ramps-long``). The results are in Long supply ramps, section Results.
@@ -365,16 +369,18 @@ ramps-long``). The results are in Long supply ramps, section Results.
 Hold detector and ready18
 -------------------------
 
-The hold detector draws its current from vdd5 alone. It releases the park state once vdd18 passes its release
-level and parks again below its assert level, with the hysteresis between them. ready18 rises once vdd5 passes
-its ready level. These thresholds are set by ratios of unit devices, so their spread under mismatch is small. The
+The hold detector draws its current from vdd5 alone. It releases the park state once vdd18 passes its release level
+and parks again below its assert level, with the hysteresis between them. ready18 rises once vdd5 passes its ready
+level. After a fast vdd5 ramp ready18 rises only once the hold detector's bias has settled, some time after vdd5
+passes the ready level. The sequencer takes no symbol before that, and the wake time holds for a pd release with
+ready18 high. These thresholds are set by ratios of unit devices, so their spread under mismatch is small. The
 characteristics table gives them over the five corners with 10 mismatch samples at each.
 
-ready18 rises at 3.55 to 3.95 V of vdd5 over the five corners with mismatch (ready_level), below the 4.5 V minimum
-of the rail, so on a slow vdd5 ramp the sequencer can leave reset before vdd5 is in range. The characteristics
-hold with vdd5 in range. On the drawn detector the ready level is highest at ss with the rail at 5.5 V and vdd18
-at 1.62 V, which the hold detector's own configuration holds to 4.2 V with 10 samples (4.125 V worst before the
-starved hold output was added).
+ready18 rises at 3.55 to 3.95 V of vdd5 on a 100 us ramp over the five corners with mismatch (ready_level), and
+lower on slower ramps, so on a slow vdd5 ramp the sequencer can leave reset well before vdd5 is in range. The
+characteristics hold with vdd5 in range. On the drawn detector the ready level is highest at ss with the rail at
+5.5 V and vdd18 at 1.62 V, which the hold detector's own configuration holds to 4.2 V with 10 samples (4.125 V worst
+before the starved hold output was added).
 
 Between the ready level and 4.5 V the macro works, with the figures of Partial rail, which come from ``make
 partial-rail``: the dead time with 10 mismatch samples at tt, ss_cold and ff_hot and the transitions at ss_cold and
@@ -391,10 +397,11 @@ Gate drive past 5.5 V
 
 Each switch's gate swings between ground and vdd5, so with vdd5 at 5.5 V a gate-source voltage of 5.5 V is the
 normal on state. In 5-to-4 the discharge of the element returns through N0 from ground, and outb dips below ground
-for a few nanoseconds, so N0 sees more than vdd5 across its gate. The Peak gate drive table gives the largest gate-source voltage of each switch and the total time that any switch
-spends above 5.55 V over the six transitions of the transitions bench. At the fast corners, with vdd5 at 5.5 V, N0
-reaches about 5.7 V in 5-to-4 and 5-to-3 for a total of 2 to 2.5 ns. At the typical and slow corners no switch
-passes 5.55 V. The effect of this transient on the oxide's lifetime was not assessed.
+for a few nanoseconds, so N0 sees more than vdd5 across its gate. The Peak gate drive table gives the largest
+gate-source voltage of each switch and the total time that any switch spends above 5.55 V over the six transitions
+of the transitions bench. With vdd5 at 5.5 V, N0 reaches about 5.7 V in 5-to-4 and 5-to-3 for a total of 2 to
+2.5 ns, at the fast corners and likewise at any process. At the typical and slow corners, with vdd5 at 5.0 and
+4.5 V, no switch passes 5.55 V. The effect of this transient on the oxide's lifetime was not assessed.
 
 Crossings
 ---------

@@ -206,3 +206,8 @@ four-level mode, the stepped edges and the sequencer's clock gate are entered wi
        wiring, Gate driver timing in the macro.
      - Rows outb_excursion_handover, outa_excursion_handover, side_skew, rail_charge_3to5, no_overlap and
        deadtime_all_transitions on the extracted cells, and gatedrv_no_overlap_corners.
+   * - The datasheet stated the held level with vdd18 lost, the ready level, power-up, wake time and gate drive
+       past 5.5 V beyond the conditions they hold under.
+     - misleads an integrator
+     - Each statement names its conditions.
+     - Datasheet and Partial rail.

@@ -2,10 +2,10 @@ Partial rail
 ============
 
 ready18 rises once vdd5 passes the hold detector's ready level, which lies between 3.5 and 4.2 V over the corners
-with mismatch. On a slow vdd5 ramp the sequencer can therefore leave reset, and the macro can take symbols, while
-vdd5 is still below its 4.5 V minimum. The runs below show how the macro behaves there, with vdd5 (and with it v4
-and v1, at 0.8 and 0.2 of vdd5) at 3.5 V, below every ready level. They are records, not guaranteed
-characteristics, and CI does not run them.
+with mismatch on a 100 us vdd5 ramp, and lower on slower ramps. On a slow vdd5 ramp the sequencer can therefore
+leave reset, and the macro can take symbols, while vdd5 is still below its 4.5 V minimum. The runs below show how
+the macro behaves there, with vdd5 (and with it v4 and v1, at 0.8 and 0.2 of vdd5) at 3.5 V, below the ready level
+of a 100 us ramp. They are records, not guaranteed characteristics, and CI does not run them.
 
 Runs
 ----
