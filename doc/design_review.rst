@@ -180,9 +180,8 @@ four-level mode, the stepped edges and the sequencer's clock gate are entered wi
    * - The locked rows of the three block configurations ask for 10 samples without naming corners, so signoff
        samples mismatch at tt alone.
      - risks the block rows
-     - Each block configuration has a row of its own with the same figure and limit and 10 samples at every one of
-       its corners.
-     - Rows lvlshift_rail_to_rail_corners, gatedrv_no_overlap_corners and holddet_current_corners.
+     - The locked rows name every corner of their configuration.
+     - Rows lvlshift_rail_to_rail, gatedrv_no_overlap and holddet_current.
    * - The holddet benches read the bias loop current from a device of the detector by name, which an extracted
        netlist does not keep.
      - blocks the loop and stability rows once drawn
@@ -205,7 +204,7 @@ four-level mode, the stepped edges and the sequencer's clock gate are entered wi
        confirmation delay, and go_b's PMOS is wider to match go_a's pass gate. Notes: Gate driver feedback
        wiring, Gate driver timing in the macro.
      - Rows outb_excursion_handover, outa_excursion_handover, side_skew, rail_charge_3to5, no_overlap and
-       deadtime_all_transitions on the extracted cells, and gatedrv_no_overlap_corners.
+       deadtime_all_transitions on the extracted cells, and gatedrv_no_overlap.
    * - The datasheet stated the held level with vdd18 lost, the ready level, power-up, wake time and gate drive
        past 5.5 V beyond the conditions they hold under.
      - misleads an integrator

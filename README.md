@@ -136,13 +136,12 @@ detector's new hold output for those two.
 | Cell | Configuration | Area (um2) | Wiring (fF) | Own rows, 10 samples at each corner of the configuration | Planted fault |
 |---|---|---|---|---|---|
 | stage | signoff/stage.toml | 2409 | 439 | stage_transition_time | p4 guard ring on v4, caught by LVS |
-| lvlshift | signoff/lvlshift.toml | 1266 | 132 | lvlshift_rail_to_rail (locked, tt), lvlshift_rail_to_rail_corners | |
-| gatedrv | signoff/gatedrv.toml | 4138 | 504 | gatedrv_no_overlap (locked, tt), gatedrv_no_overlap_corners | feedback inverter reading pre_p5, caught by LVS |
-| holddet | signoff/holddet.toml | 5102 | 458 | holddet_current (locked, tt), holddet_current_corners, holddet_ready_level, holddet_release_level | |
+| lvlshift | signoff/lvlshift.toml | 1266 | 132 | lvlshift_rail_to_rail | |
+| gatedrv | signoff/gatedrv.toml | 4138 | 504 | gatedrv_no_overlap | feedback inverter reading pre_p5, caught by LVS |
+| holddet | signoff/holddet.toml | 5102 | 458 | holddet_current, holddet_ready_level, holddet_release_level | |
 
-The locked rows of the three newer configurations ask for 10 samples without naming corners, which signoff
-samples at tt alone, so each configuration carries a row of its own with the same figure and limit at every one of
-its corners. The circuit faults of the models configuration (lvlshift_cross_diode, gatedrv_confirm_skipped and
+The locked rows of the three newer configurations take their 10 samples at every corner of the configuration. The
+circuit faults of the models configuration (lvlshift_cross_diode, gatedrv_confirm_skipped and
 holddet_kick_open) now make their slip in the schematic and in the layout script alike, so that the patched copy
 still matches in LVS and the fault is simulated on the extracted cell.
 
