@@ -34,15 +34,11 @@ conditions, and the electrical characteristics over the corners, each figure wit
 schematic, or transistors with the stage extracted) and the run that made it.
 
 The level shifter, gate driver and hold detector are now drawn, and every bench of the models configuration
-simulates all four cells extracted. A CI run of commit ae5566d on a clean clone with an empty HOME (2026-12-23) took 102 min on 8 cores, shared with
-two other simulations for most of that time. In it the models configuration ended in SIGNOFF PASS with all four
-cells extracted: 39 of 39 rows met and 4 of 4 planted faults caught. The hold detector's, level shifter's and
-stage's configurations ended in SIGNOFF PASS. The gate driver's failed DRC on six metal 3 tracks under the least
-area, which commit f567584 lengthens; that configuration's whole run on f567584 then ended in SIGNOFF PASS. Its
-handover runs gave at every corner with 10 samples a 3-to-5 charge of at most 81.6 pC (ff_hot), outb at most
-161 mV below ground (ff_cold), a side skew of at most 0.083 ns (ff_hot) and dead times of at least 0.63 ns
-(ff_cold). The table below is still
-that of the previous circuit, with only the stage drawn.
+simulates all four cells extracted. In the CI run of commit a6b2559 on a clean clone with an empty HOME
+(2026-12-23) every configuration ended in SIGNOFF PASS, the models configuration with 39 of 39 rows met and 4 of 4
+planted faults caught. Its handover runs gave at every corner with 10 samples a 3-to-5 charge of at most 81.66 pC
+(ff_hot), outb at most 159 mV below ground (ff_cold), a side skew of at most 0.083 ns (ff_hot) and dead times of
+at least 0.63 ns (ff_cold). The table below is still that of the previous circuit, with only the stage drawn.
 
 The table is signoff's spec/table.md from the CI run of commit 488c0bd on a clean clone with an empty HOME,
 2026-12-22, at the five corners of the locked limits with fixed-seed mismatch where a row asks for it. Both
@@ -199,10 +195,14 @@ of the models configuration took together, faults apart.
 lvlshift_unit judges no row and is run by hand or at the crossings. stage_unit holds the drawn stage's own row in
 signoff/stage.toml.
 
-The bench times above are from the circuit with only the stage drawn. With all four cells extracted a handover run
-took about 2.5 min of wall time in the CI run of commit ae5566d, with 8 runs and two other simulations sharing the
-8 cores, against 28 s before, so CI's time and each bench's share for the drawn cells are still to be measured on
-a run of its own.
+The bench times above are from the circuit with only the stage drawn, and each bench's share for the drawn cells
+is still to be measured.
+
+The whole CI run of commit a6b2559 on a clean clone, with all four cells extracted, took 30 min on 8 cores alone on
+the machine on 2026-12-23, and 204 CPU minutes summed over every process (user and system time from GNU time).
+signoff reported 1229 s for the rows of the models configuration and 360 s for its four planted faults. That is
+twice the 15 minutes and 100 CPU minutes aimed at. On 2 cores the CPU time alone would take over 100 min, close
+to the 120-minute limit. No run on 2 cores was made.
 
 The whole CI run of commit 488c0bd on a clean clone took 20 min on 8 cores on 2026-12-22: signoff reported 915 s
 for the rows of the models configuration and 255 s for its four planted faults, and the stage's configuration took
